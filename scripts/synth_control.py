@@ -179,6 +179,13 @@ def main():
         counts[kind] = counts.get(kind, 0) + 1
     for kind in sorted(counts):
         print(f"synth_control:   {counts[kind]} x {kind}")
+    # Compare with the committed netlist instead of writing it
+    if "--check" in sys.argv[1:]:
+        with open(NETLIST) as handle:
+            same = handle.read() == text
+        print(f"synth_control: {NETLIST} is {'up to date' if same else 'stale'}")
+        sys.exit(0 if same else 1)
+
     os.makedirs(os.path.dirname(NETLIST), exist_ok=True)
     with open(NETLIST, "w") as handle:
         handle.write(text)

@@ -1,0 +1,41 @@
+* Valgap start-up testbench, 10 us supply ramps
+
+.include ../blocks/valgap.sp
+.include harness.sp
+
+* Macro
+xdut vdda vddd 0 en trim0 trim1 trim2 trim3 trim4 ibias vref iptat valgap
+
+* Supplies rise together from the zero state, VDDA falls alone
+vdda vdda 0 pwl(0 0 1u 0 11u {vdd} 251u {vdd} 261u 0)
+vddd vddd 0 pwl(0 0 1u 0 11u {vddd})
+
+* EN follows VDDD, falls for 60 us and rises again
+ven en_drive 0 pwl(0 0 1u 0 11u {vddd} 101u {vddd} 101.001u 0 161u 0 161.001u {vddd})
+vlift lift 0 0
+
+.control
+set num_threads=1
+save vref xdut.c1 xdut.c2 xdut.xcore.e xdut.xcore.eq1
+tran 20n 281u
+
+* Settling 50 us after the ramp, against the value just before EN falls
+meas tran vref_settled find v(vref) at=61u
+meas tran vref_ramp_v avg v(vref) from=96u to=101u
+let settle_pct = 100*abs(vref_settled - vref_ramp_v)/vref_ramp_v
+print settle_pct
+
+* Off while EN is low, and back after the restart
+meas tran vref_off_v max v(vref) from=151u to=161u
+meas tran vref_restart_v avg v(vref) from=246u to=251u
+
+* Largest collector-emitter voltage of either transistor group
+let vce_q1 = v(xdut.c1) - v(xdut.xcore.eq1)
+let vce_q2 = v(xdut.c2) - v(xdut.xcore.e)
+meas tran vce_q1_max max vce_q1
+meas tran vce_q2_max max vce_q2
+let vce_max_v = max(vce_q1_max, vce_q2_max)
+print vce_max_v
+.endc
+
+.end

@@ -1,0 +1,41 @@
+* Valgap start-up testbench, 1 ms supply ramps
+
+.include ../blocks/valgap.sp
+.include harness.sp
+
+* Macro
+xdut vdda vddd 0 en trim0 trim1 trim2 trim3 trim4 ibias vref iptat valgap
+
+* Supplies rise together from the zero state, VDDA falls alone
+vdda vdda 0 pwl(0 0 1u 0 1001u {vdd} 1241u {vdd} 2241u 0)
+vddd vddd 0 pwl(0 0 1u 0 1001u {vddd})
+
+* EN follows VDDD, falls for 60 us and rises again
+ven en_drive 0 pwl(0 0 1u 0 1001u {vddd} 1091u {vddd} 1091u 0 1151u 0 1151u {vddd})
+vlift lift 0 0
+
+.control
+set num_threads=1
+save vref xdut.c1 xdut.c2 xdut.xcore.e xdut.xcore.eq1
+tran 200n 2261u
+
+* Settling 50 us after the ramp, against the value just before EN falls
+meas tran vref_settled find v(vref) at=1051u
+meas tran vref_ramp_v avg v(vref) from=1086u to=1091u
+let settle_pct = 100*abs(vref_settled - vref_ramp_v)/vref_ramp_v
+print settle_pct
+
+* Off while EN is low, and back after the restart
+meas tran vref_off_v max v(vref) from=1141u to=1151u
+meas tran vref_restart_v avg v(vref) from=1236u to=1241u
+
+* Largest collector-emitter voltage of either transistor group
+let vce_q1 = v(xdut.c1) - v(xdut.xcore.eq1)
+let vce_q2 = v(xdut.c2) - v(xdut.xcore.e)
+meas tran vce_q1_max max vce_q1
+meas tran vce_q2_max max vce_q2
+let vce_max_v = max(vce_q1_max, vce_q2_max)
+print vce_max_v
+.endc
+
+.end

@@ -1,0 +1,51 @@
+* Valgap top level
+
+.include valgap_control.sp
+.include valgap_level_shifter.sp
+.include valgap_bias.sp
+.include valgap_core.sp
+.include valgap_error_amp.sp
+.include valgap_startup.sp
+.include valgap_filter.sp
+.include valgap_buffer.sp
+.include valgap_ptat_mirror.sp
+
+.subckt valgap VDDA VDDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBIAS VREF IPTAT
+
+* Control logic on VDDD
+xcontrol VDDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PDBL SWL0 SWL1 SWL2 SWL3 SWL4 valgap_control
+
+* Level shifters to VDDA, PD held asserted while VDDD is off
+xshift_pd VDDA VDDD VSS PDBL PDB PD valgap_level_shifter
+xshift_sw0 VDDA VDDD VSS SWL0 SW0 SWB0 valgap_level_shifter
+xshift_sw1 VDDA VDDD VSS SWL1 SW1 SWB1 valgap_level_shifter
+xshift_sw2 VDDA VDDD VSS SWL2 SW2 SWB2 valgap_level_shifter
+xshift_sw3 VDDA VDDD VSS SWL3 SW3 SWB3 valgap_level_shifter
+xshift_sw4 VDDA VDDD VSS SWL4 SW4 SWB4 valgap_level_shifter
+
+* Reference loop
+xbias VDDA VSS IBIAS VCASN PCAS IBP IBN IBBUF PD PDB valgap_bias
+xcore VDDA VSS VB VBG VCASN PG C1 C2 TAIL O1 O2 SW0 SW1 SW2 SW3 SW4 valgap_core
+xamp VDDA VSS TAIL O1 O2 VBG IBP HOLD PD valgap_error_amp
+xstartup VDDA VSS PG HOLD VCASN IBN PD valgap_startup
+
+* Output path
+xfilter VBG VFILT VSS valgap_filter
+xbuffer VDDA VSS VFILT VREF IBBUF PD valgap_buffer
+xptat VDDA PG PCAS IPTAT PD valgap_ptat_mirror
+
+* Wire loads of the routes between blocks
+xw_pd PD VSS cparasitic c=60f
+xw_pdb PDB VSS cparasitic c=60f
+xw_sw0 SW0 VSS cparasitic c=30f
+xw_sw1 SW1 VSS cparasitic c=30f
+xw_sw2 SW2 VSS cparasitic c=30f
+xw_sw3 SW3 VSS cparasitic c=30f
+xw_sw4 SW4 VSS cparasitic c=30f
+xw_vbg VBG VSS cparasitic c=50f
+xw_pg PG VSS cparasitic c=40f
+xw_vcasn VCASN VSS cparasitic c=30f
+xw_vref VREF VSS cparasitic c=100f
+xw_iptat IPTAT VSS cparasitic c=50f
+
+.ends valgap

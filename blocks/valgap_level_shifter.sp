@@ -1,0 +1,43 @@
+* Valgap level shifter
+
+.subckt valgap_level_shifter VDDA VDDD VSS IN OUT OUTB
+
+* invert IN on VDDD
+xmp0 INB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ gate load of xmn2 only
+xmn0 INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ gate load of xmn2 only
+
+* pull the latch nodes down
+xmn1 A IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ sinks 6.6x xmp1 at ss, -20 C, 1.08 V gate, 3.6 V
+xmn2 B INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ sinks 6.6x xmp2 at ss, -20 C, 1.08 V gate, 3.6 V
+
+* hold A high through B
+xmp1 A B VDDA VDDA sg13_hv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long so xmn1 overrides it
+
+* invert A onto B
+xmp2 B A VDDA VDDA sg13_hv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long so xmn2 overrides it
+xmn3 B A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ clears B once A is high
+
+* pull A up while VDDD is off
+* The diode at the top drops about one threshold, which leaves the VDDD-gated stack
+* near cutoff while VDDD is up (under 5 nA from VDDA with IN high). With VDDD at 0 V
+* the stack still sources 10 nA or more, far above the 0.1 nA off leakage of xmn1 at ff, 85 C.
+xmp3 A VDDD p1 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ seven long devices set the nA level
+xmp4 p1 VDDD p2 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
+xmp5 p2 VDDD p3 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
+xmp6 p3 VDDD p4 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
+xmp7 p4 VDDD p5 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
+xmp8 p5 VDDD p6 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
+xmp9 p6 VDDD p7 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
+xmp10 p7 p7 VDDA VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ diode, cuts the stack drive by one threshold
+
+* steer the latch during a VDDA ramp
+xmp11 VDDA A VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ gate cap lifts A with VDDA
+xmn11 VSS B VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ gate cap holds B at VSS
+
+* buffer the outputs
+xmp12 OUT A VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 60 fF in about 1 ns
+xmn12 OUT A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 60 fF in about 1 ns
+xmp13 OUTB OUT VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 60 fF in about 1 ns
+xmn13 OUTB OUT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 60 fF in about 1 ns
+
+.ends valgap_level_shifter

@@ -1,0 +1,330 @@
+# Measurement and raw file tests
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tests.cases import make_cases as cases
+from valgap.measure import (MeasureError, box_tc_ppm, loop_gain_unity_follower, loop_gain_voltage_injection,
+                            noise_rms, phase_margins, temperature_window, worst)
+from valgap.rawfile import RawFileError, find_plot, load, read_raw
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def two_pole_margin(gain, pole1, pole2):
+    """Crossover in Hz and phase margin in degrees of gain / ((1 + jf/pole1)(1 + jf/pole2))."""
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return crossover, 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+
+
+def slope_ppm(t_low=-20.0, t_high=85.0):
+    cold = cases.SLOPE_V + cases.SLOPE_V_PER_C * (t_low - 27)
+    hot = cases.SLOPE_V + cases.SLOPE_V_PER_C * (t_high - 27)
+    return (hot - cold) / ((hot + cold) / 2 * (t_high - t_low)) * 1e6
+
+
+def parabola_ppm():
+    v_max = cases.PARABOLA_V
+    v_min = cases.PARABOLA_V - cases.PARABOLA_V_PER_C2 * (85 - cases.PARABOLA_VERTEX_C) ** 2
+    return (v_max - v_min) / ((v_max + v_min) / 2 * 105) * 1e6
+
+
+def run_post(script, folder):
+    environment = dict(os.environ)
+    if folder is None:
+        environment.pop("SIGNOFF_DIR", None)
+    else:
+        environment["SIGNOFF_DIR"] = str(folder)
+    done = subprocess.run([sys.executable, f"scripts/{script}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    return done.returncode, {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+
+
+# Raw file reader
+
+def test_ascii_real_plot():
+    plot, = read_raw(CASES / "temperature_slope.raw")
+    assert plot.name == "DC transfer characteristic"
+    assert "make_cases.py" in plot.title
+    temperature = plot.vector("temp-sweep")
+    assert temperature[0] == -40 and temperature[-1] == 125 and len(temperature) == 34
+    assert np.allclose(plot.vector("V(VREF)"), cases.SLOPE_V + cases.SLOPE_V_PER_C * (temperature - 27), rtol=1e-14)
+
+
+def test_binary_real_plot():
+    temperature, vref = load(CASES / "temperature_parabola.raw", "temp-sweep", "v(vref)")
+    assert temperature[0] == 85 and temperature[-1] == -20
+    expected = cases.PARABOLA_V - cases.PARABOLA_V_PER_C2 * (temperature - cases.PARABOLA_VERTEX_C) ** 2
+    assert np.array_equal(vref, expected)
+
+
+def test_ascii_complex_plots():
+    plots = read_raw(CASES / "loop_two_pole.raw")
+    assert [plot.name for plot in plots] == ["Operating Point", "AC Analysis"]
+    plot = find_plot(plots, "frequency", "v(before)")
+    assert plot.vector("frequency").dtype == float
+    after, before = plot.vector("v(after)"), plot.vector("v(before)")
+    assert np.allclose(after - before, 1, rtol=0, atol=1e-14)
+
+
+def test_binary_complex_plot():
+    frequency, vref = load(CASES / "buffer_two_pole.raw", "frequency", "v(vref)")
+    assert frequency.dtype == float and frequency[0] == 1 and frequency[-1] == pytest.approx(1e9)
+    assert vref.dtype == complex
+    assert vref[0] == pytest.approx(1000 / 1001, rel=1e-6)
+
+
+def test_binary_plots_in_one_file():
+    plots = read_raw(CASES / "noise_flicker.raw")
+    assert [plot.name for plot in plots] == ["Noise Spectral Density Curves", "Integrated Noise"]
+    assert list(plots[1].vectors) == ["v(onoise_total)", "v(inoise_total)"]
+
+
+def test_absent_vector():
+    with pytest.raises(RawFileError, match="v\\(vbg\\)"):
+        load(CASES / "temperature_slope.raw", "temp-sweep", "v(vbg)")
+
+
+def test_ambiguous_plot():
+    with pytest.raises(RawFileError, match="ambiguous"):
+        load(CASES / "loop_two_pole.raw", "v(before)")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing.raw", "no such file"),
+    ("garbled.raw", "bad variable or point count"),
+    ("truncated.raw", "truncated"),
+    ("wrong_count.raw", "expected a plot header"),
+])
+def test_broken_raw_file(name, message):
+    with pytest.raises(RawFileError, match=message):
+        read_raw(CASES / name)
+
+
+def test_empty_file(tmp_path):
+    (tmp_path / "empty.raw").write_text("\n")
+    with pytest.raises(RawFileError, match="empty"):
+        read_raw(tmp_path / "empty.raw")
+
+
+# Box temperature coefficient
+
+def test_box_slope():
+    temperature, vref = load(CASES / "temperature_slope.raw", "temp-sweep", "v(vref)")
+    assert box_tc_ppm(temperature, vref) == pytest.approx(slope_ppm(), rel=1e-9)
+    assert box_tc_ppm(temperature, vref, -40, 125) == pytest.approx(slope_ppm(-40, 125), rel=1e-9)
+
+
+def test_box_falling_slope():
+    temperature = np.linspace(-20, 85, 22)
+    vref = 1.2 - 30e-6 * temperature
+    expected = 30e-6 * 105 / ((1.2 + 20 * 30e-6 + 1.2 - 85 * 30e-6) / 2 * 105) * 1e6
+    assert box_tc_ppm(temperature, vref) == pytest.approx(expected, rel=1e-9)
+
+
+def test_box_parabola():
+    temperature, vref = load(CASES / "temperature_parabola.raw", "temp-sweep", "v(vref)")
+    assert box_tc_ppm(temperature, vref) == pytest.approx(parabola_ppm(), rel=1e-9)
+
+
+def test_window_interpolates_the_ends():
+    temperature = np.arange(-42.0, 130.0, 7.0)
+    window, vref = temperature_window(temperature, 1.2 + 1e-4 * temperature)
+    assert window[0] == -20 and window[-1] == 85
+    assert vref[0] == pytest.approx(1.2 - 20e-4, rel=1e-12) and vref[-1] == pytest.approx(1.2 + 85e-4, rel=1e-12)
+
+
+@pytest.mark.parametrize("temperature, message", [
+    (np.linspace(0, 85, 18), "must cover"),
+    (np.linspace(-20, 80, 21), "must cover"),
+    (np.array([]), "empty"),
+])
+def test_box_short_sweep(temperature, message):
+    with pytest.raises(MeasureError, match=message):
+        box_tc_ppm(temperature, np.full(temperature.shape, 1.2))
+
+
+def test_box_nan():
+    temperature = np.linspace(-20, 85, 22)
+    vref = np.full(22, 1.2)
+    vref[5] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        box_tc_ppm(temperature, vref)
+
+
+# Noise integral
+
+def test_noise_white():
+    frequency = np.logspace(0, 6, 61)
+    density = np.full(61, 20e-9)
+    assert noise_rms(frequency, density) == pytest.approx(20e-9 * math.sqrt(100e3 - 10), rel=1e-12)
+    assert noise_rms(frequency, density, 15, 30e3) == pytest.approx(20e-9 * math.sqrt(30e3 - 15), rel=1e-12)
+
+
+def test_noise_flicker():
+    frequency = cases.decades(1, 1e6, 100)
+    density = np.sqrt(1e-12 / frequency)
+    assert noise_rms(frequency, density) == pytest.approx(math.sqrt(1e-12 * math.log(1e4)), rel=1e-4)
+
+
+def test_noise_white_and_flicker():
+    frequency, density = load(CASES / "noise_flicker.raw", "frequency", "onoise_spectrum")
+    power = cases.WHITE_V ** 2 * ((100e3 - 10) + cases.FLICKER_CORNER_HZ * math.log(100e3 / 10))
+    assert noise_rms(frequency, density) == pytest.approx(math.sqrt(power), rel=1e-4)
+
+
+@pytest.mark.parametrize("low, high", [(20, 1e6), (1, 50e3)])
+def test_noise_short_sweep(low, high):
+    frequency = np.logspace(np.log10(low), np.log10(high), 50)
+    with pytest.raises(MeasureError, match="must cover"):
+        noise_rms(frequency, np.full(50, 1e-8))
+
+
+def test_noise_nan():
+    density = np.full(61, 1e-8)
+    density[30] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        noise_rms(np.logspace(0, 6, 61), density)
+
+
+# Loop gain and phase margin
+
+def test_single_pole_margin():
+    frequency = np.logspace(0, 8, 161)
+    loop_gain = 1000 / (1 + 1j * frequency / 1e3)
+    crossing, = phase_margins(frequency, loop_gain)
+    assert crossing.frequency == pytest.approx(1e3 * math.sqrt(1000 ** 2 - 1), rel=1e-3)
+    assert crossing.margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1000 ** 2 - 1))), abs=0.05)
+
+
+def test_voltage_injection_sign():
+    frequency = np.logspace(0, 6, 61)
+    loop_gain = 100 / (1 + 1j * frequency / 100)
+    after = 1 / (1 + loop_gain)
+    before = after - 1
+    measured = loop_gain_voltage_injection(before, after)
+    assert np.allclose(measured, loop_gain, rtol=1e-12)
+    assert measured[0].real == pytest.approx(100, rel=1e-3)
+
+
+def test_voltage_injection_two_pole():
+    frequency, before, after = load(CASES / "loop_two_pole.raw", "frequency", "v(before)", "v(after)")
+    crossing, = phase_margins(frequency, loop_gain_voltage_injection(before, after))
+    crossover, margin = two_pole_margin(**cases.LOOP)
+    assert margin == pytest.approx(52.56, abs=0.01)
+    assert crossing.frequency == pytest.approx(crossover, rel=1e-3)
+    assert crossing.margin == pytest.approx(margin, abs=0.05)
+
+
+def test_unity_follower_two_pole():
+    frequency, bufin, vref = load(CASES / "buffer_two_pole.raw", "frequency", "v(bufin)", "v(vref)")
+    loop_gain = loop_gain_unity_follower(bufin, vref)
+    assert np.allclose(loop_gain, cases.two_pole(frequency, **cases.BUFFER), rtol=1e-9)
+    crossing, = phase_margins(frequency, loop_gain)
+    crossover, margin = two_pole_margin(**cases.BUFFER)
+    assert crossing.frequency == pytest.approx(crossover, rel=1e-3)
+    assert crossing.margin == pytest.approx(margin, abs=0.05)
+
+
+def test_every_crossing():
+    frequency = np.array([1.0, 10.0, 100.0, 1000.0])
+    loop_gain = np.array([10, 0.5, 2, 0.5]) * np.exp(1j * np.radians([-10, -100, -120, -150]))
+    crossings = phase_margins(frequency, loop_gain)
+    fraction = math.log(10) / math.log(20)
+    assert [crossing.frequency for crossing in crossings] == pytest.approx([10 ** fraction, 10 ** 1.5, 10 ** 2.5])
+    assert [crossing.margin for crossing in crossings] == pytest.approx([170 - 90 * fraction, 70, 45])
+    assert worst([crossing.margin for crossing in crossings], "min") == pytest.approx(45)
+
+
+def test_no_crossing():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(MeasureError, match="no unity-gain crossing"):
+        phase_margins(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+
+
+def test_loop_nan():
+    loop_gain = 100 / (1 + 1j * np.logspace(0, 6, 61))
+    loop_gain[3] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        phase_margins(np.logspace(0, 6, 61), loop_gain)
+
+
+# Worst-case picks
+
+@pytest.mark.parametrize("values", [[45.0, 60.0, 52.5], [52.5, 60.0, 45.0]])
+def test_worst(values):
+    assert worst(values, "min") == 45.0
+    assert worst(values, "max") == 60.0
+
+
+@pytest.mark.parametrize("values, kind, message", [
+    ([], "min", "no values"),
+    ([1.0, math.nan], "max", "NaN"),
+    ([1.0, 2.0], "mean", "kind"),
+])
+def test_worst_refuses(values, kind, message):
+    with pytest.raises(MeasureError, match=message):
+        worst(values, kind)
+
+
+# Post scripts
+
+@pytest.mark.parametrize("script, case, name, expected", [
+    ("post_temperature.py", "temperature_slope.raw", "temperature.raw",
+     {"box_ppm": slope_ppm(), "vref_cold_v": 1.2 - 47 * 50e-6, "vref_hot_v": 1.2 + 58 * 50e-6}),
+    ("post_noise.py", "noise_flicker.raw", "noise.raw",
+     {"vn_uvrms": 1e6 * cases.WHITE_V * math.sqrt(100e3 - 10 + 1e3 * math.log(1e4))}),
+    ("post_loop.py", "loop_two_pole.raw", "loop.raw",
+     dict(zip(("crossover_hz", "phase_margin_deg"), two_pole_margin(**cases.LOOP)), dc_gain_db=40)),
+    ("post_buffer.py", "buffer_two_pole.raw", "buffer.raw",
+     dict(zip(("crossover_hz", "phase_margin_deg"), two_pole_margin(**cases.BUFFER)), dc_gain_db=60)),
+])
+def test_post_script(tmp_path, script, case, name, expected):
+    shutil.copy(CASES / case, tmp_path / name)
+    code, figures = run_post(script, tmp_path)
+    assert code == 0
+    assert set(figures) == set(expected)
+    for figure, value in expected.items():
+        assert figures[figure] == pytest.approx(value, rel=1e-3, abs=0.05 if figure == "phase_margin_deg" else 0)
+
+
+@pytest.mark.parametrize("script, name", [
+    ("post_temperature.py", "temperature.raw"),
+    ("post_noise.py", "noise.raw"),
+    ("post_loop.py", "loop.raw"),
+    ("post_buffer.py", "buffer.raw"),
+])
+@pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw"])
+def test_post_script_fails(tmp_path, script, name, case):
+    if case:
+        shutil.copy(CASES / case, tmp_path / name)
+    code, figures = run_post(script, tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("script, case, name", [
+    ("post_temperature.py", "nan.raw", "temperature.raw"),
+    ("post_temperature.py", "temperature_slope.raw", "noise.raw"),
+    ("post_loop.py", "buffer_two_pole.raw", "loop.raw"),
+    ("post_temperature.py", None, None),
+])
+def test_post_script_refuses(tmp_path, script, case, name):
+    folder = tmp_path if case else None
+    if case:
+        shutil.copy(CASES / case, tmp_path / name)
+    code, figures = run_post(script, folder)
+    assert code != 0
+    assert figures == {}
