@@ -1,16 +1,15 @@
 * Valgap chip harness
 
-* Bias current that collapses with VDDA
-bibias 0 ibias i=2u*min(1,max(v(vdda)-v(ibias),0)/1.0)
+* Bias current that collapses smoothly as VDDA loses headroom
+bibias 0 ibias i=2u*0.5*(1+tanh((v(vdda)-v(ibias)-0.5)/0.1))
 
-* Trim code through 1 kOhm, one bit of the code voltage each
+* Trim code through 1 kOhm
 .param code=16
-vcode code 0 {code}
-btrim0 trim0_drive 0 v={vddd}*(floor(floor(v(code)+0.5)/1)-2*floor(floor(v(code)+0.5)/2))
-btrim1 trim1_drive 0 v={vddd}*(floor(floor(v(code)+0.5)/2)-2*floor(floor(v(code)+0.5)/4))
-btrim2 trim2_drive 0 v={vddd}*(floor(floor(v(code)+0.5)/4)-2*floor(floor(v(code)+0.5)/8))
-btrim3 trim3_drive 0 v={vddd}*(floor(floor(v(code)+0.5)/8)-2*floor(floor(v(code)+0.5)/16))
-btrim4 trim4_drive 0 v={vddd}*(floor(floor(v(code)+0.5)/16)-2*floor(floor(v(code)+0.5)/32))
+vtrim0 trim0_drive 0 {vddd*(floor(code/1)-2*floor(code/2))}
+vtrim1 trim1_drive 0 {vddd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2_drive 0 {vddd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3_drive 0 {vddd*(floor(code/8)-2*floor(code/16))}
+vtrim4 trim4_drive 0 {vddd*(floor(code/16)-2*floor(code/32))}
 rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k

@@ -16,8 +16,9 @@ vlift lift 0 0
 
 .control
 set num_threads=1
-save vref xdut.c1 xdut.c2 xdut.xcore.e xdut.xcore.eq1
+save vref vdda en xdut.c1 xdut.c2 xdut.xcore.e xdut.xcore.eq1
 tran 20n 281u
+write startup.raw v(vref) v(vdda) v(en)
 
 * Settling 50 us after the ramp, against the value just before EN falls
 meas tran vref_settled find v(vref) at=61u
@@ -26,7 +27,10 @@ let settle_pct = 100*abs(vref_settled - vref_ramp_v)/vref_ramp_v
 print settle_pct
 
 * Off while EN is low, and back after the restart
-meas tran vref_off_v max v(vref) from=151u to=161u
+meas tran vref_off_high max v(vref) from=151u to=161u
+meas tran vref_off_low min v(vref) from=151u to=161u
+let vref_off_v = max(abs(vref_off_high), abs(vref_off_low))
+print vref_off_v
 meas tran vref_restart_v avg v(vref) from=246u to=251u
 
 * Largest collector-emitter voltage of either transistor group

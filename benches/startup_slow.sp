@@ -26,7 +26,10 @@ let settle_pct = 100*abs(vref_settled - vref_ramp_v)/vref_ramp_v
 print settle_pct
 
 * Off while EN is low, and back after the restart
-meas tran vref_off_v max v(vref) from=1141u to=1151u
+meas tran vref_off_high max v(vref) from=1141u to=1151u
+meas tran vref_off_low min v(vref) from=1141u to=1151u
+let vref_off_v = max(abs(vref_off_high), abs(vref_off_low))
+print vref_off_v
 meas tran vref_restart_v avg v(vref) from=1236u to=1241u
 
 * Largest collector-emitter voltage of either transistor group

@@ -21,7 +21,8 @@ let vref_code = vector(32)
 * Step the code through the logic, one operating point each
 let code = 0
 while code < 32
-  alter vcode dc = $&code
+  alterparam code = $&code
+  reset
   op
   set op_plot = $curplot
   let vref_now = v(vref)

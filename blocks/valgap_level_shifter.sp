@@ -18,17 +18,12 @@ xmp2 B A VDDA VDDA sg13_hv_pmos w=0.3u l=4u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.
 xmn3 B A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ clears B once A is high
 
 * pull A up while VDDD is off
-* The diode at the top drops about one threshold, which leaves the VDDD-gated stack
-* near cutoff while VDDD is up (under 5 nA from VDDA with IN high). With VDDD at 0 V
-* the stack still sources 10 nA or more, far above the 0.1 nA off leakage of xmn1 at ff, 85 C.
-xmp3 A VDDD p1 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ seven long devices set the nA level
-xmp4 p1 VDDD p2 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
-xmp5 p2 VDDD p3 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
-xmp6 p3 VDDD p4 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
-xmp7 p4 VDDD p5 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
-xmp8 p5 VDDD p6 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
-xmp9 p6 VDDD p7 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack
-xmp10 p7 p7 VDDA VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ diode, cuts the stack drive by one threshold
+* One long device under a diode leaves the pull-up near cutoff while VDDD is up and
+* sources tens of nA with VDDD at 0 V, far above the off leakage of xmn1. A longer stack
+* of such devices was tried first, and its inner nodes swung several volts below VSS when
+* the latch flipped, which stopped ngspice.
+xmp3 A VDDD p1 VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long, sets the nA level
+xmp10 p1 p1 VDDA VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ diode, cuts the drive by one threshold while VDDD is up
 
 * steer the latch during a VDDA ramp
 xmp11 VDDA A VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ gate cap lifts A with VDDA

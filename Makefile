@@ -1,0 +1,42 @@
+# Valgap
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup sim test netlists plots sweeps
+
+all: test
+
+# Install the Python packages that the measurements and plots import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Run the whole macro at typical and print VREF, IPTAT and the supply current
+sim: setup
+	mkdir -p build
+	signoff sim signoff/valgap.toml function --corner typical | tee build/sim.log | grep -E "^function|^row"
+
+# Run the unit tests, then every signoff configuration
+test: setup
+	$(PYTHON) -m pytest -v tests
+	@status=0; for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# Regenerate the control netlist and the probed top levels
+netlists:
+	$(PYTHON) scripts/synth_control.py
+	$(PYTHON) scripts/make_probed_top.py
+
+# Redraw the datasheet plots from the last signoff run
+plots: setup
+	$(PYTHON) scripts/plot_datasheet.py
+
+# Run the trim extremes of the temperature and rejection benches, outside CI
+sweeps:
+	mkdir -p build
+	for corner in typical slow_cold fast_hot; do \
+		signoff sim signoff/valgap.toml temperature --corner $$corner --at code=31; \
+		signoff sim signoff/valgap.toml supply_rejection --corner $$corner --at code=31; \
+	done 2>&1 | tee build/sweeps.log
