@@ -101,8 +101,123 @@ compared with the drop across R2. The ohm figures scale the share by the typical
 The plan's bound of 0.2% of R2 at slow_cold and 3.0 V holds at code 31. At typical and at
 fast_hot, code 31 lies slightly above it, because the switches lose mobility when hot and
 the rppd best case shortens R2. At code 16, the code that the TC and rejection rows are
-judged at, the share is under 0.05% at every corner. The runs of ``temperature`` and
-``supply_rejection`` at code 31 (``make sweeps``) have not been made yet.
+judged at, the share is under 0.05% at every corner.
+
+The ``temperature`` and ``supply_rejection`` benches were then run once at code 31 (``make
+sweeps``, which calls ``signoff sim`` with ``--at code=31``). Code 16 figures are from the
+CI configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - box TC at code 31 (ppm/C)
+     - 99.4
+     - 121.5
+     - 75.9
+   * - DC rejection at code 31 (dB)
+     - 98.7
+     - 92.4
+     - 63.8
+   * - rejection at 100 kHz, code 31 (dB)
+     - 28.3
+     - 31.5
+     - 25.2
+   * - rejection at 100 kHz, code 16 (dB)
+     - 42.4
+     - 45.7
+     - 38.7
+
+The box TC at code 31 is the tilt that a PTAT trim gives by design. Code 31 puts VREF about
+40 mV above its zero-TC value, which is worth about 110 ppm/C, so the switches' share cannot
+be read from these runs. The rejection at 100 kHz falls by about 14 dB at code 31. Every
+closed switch has its gate at VDDA through its level shifter, so the gate capacitance of the
+five 360 um switches couples VDDA into R2. The stretch row psrr_100k (30 dB) is met at code
+16 but not at code 31 on typical and fast_hot. Gates fed from a quiet rail would remove the
+path, and that change is listed as an open item.
+
+Corner crossings
+----------------
+
+The whole-macro benches that exercise each block were run once outside CI at the crossings
+of the specification's ranges: slow_cold at 3.6 V and fast_hot at 3.0 V (``signoff sim``
+with ``--at vdd``), and the transistor corners against the opposite passive corners (ss with
+res and cap bcs, ff with res and cap wcs, each with its own hbt corner and temperature, from
+the ``.lib`` lines of a copied deck). No bench stopped and no row was missed, except
+iptat_typical, which holds at typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold, 3.6 V
+     - fast_hot, 3.0 V
+     - ss, res and cap bcs
+     - ff, res and cap wcs
+   * - VREF (V)
+     - 1.2044
+     - 1.1919
+     - 1.2090
+     - 1.1856
+   * - IPTAT (uA)
+     - 4.10
+     - 6.37
+     - 4.84
+     - 5.32
+   * - supply current (uA)
+     - 59.1
+     - 66.3
+     - 60.8
+     - 63.6
+   * - settle after the 10 us ramp (%)
+     - 0.126
+     - 0.0001
+     - 0.0001
+     - 0.012
+   * - largest Vce (V)
+     - 1.020
+     - 0.741
+     - 1.005
+     - 0.728
+   * - error loop phase margin (deg)
+     - 76.4
+     - 63.0
+     - 54.0
+     - 77.5
+   * - buffer phase margin (deg)
+     - 68.2
+     - 58.7
+     - 57.6
+     - 72.2
+
+The largest Vce passes the 1.0 V design target by 20 mV at slow_cold and 3.6 V, and stays
+under the 1.2 V limit. The noise bench, whose row holds at typical only, was also run at the
+other two corners: 49.8 uVrms at slow_cold and 67.3 uVrms at fast_hot.
+
+Start-up over mismatch
+----------------------
+
+The ``startup`` bench was run once outside CI over 30 fixed-seed mismatch samples at typical
+(``signoff sim signoff/valgap.toml startup --corner typical --samples 30``). Every sample
+started from the 10 us ramp and after the EN toggle. VREF just before EN fell lay from
+1.1804 to 1.2226 V, the settle figure was at most 0.032%, and the largest collector-emitter
+voltage was 0.912 V. The samples cover both signs of amplifier offset.
+
+VREF mismatch
+-------------
+
+The ``dc`` bench gives a sigma of 9.10 mV over its 30 samples at typical, against 10 mV. The
+npn13G2 saturation currents alone account for about 6.6 mV: with 10% sigma on each unit,
+16 and 128 units, a PTAT gain of 7.4 and the divider's 1.153, the error of VBG is
+1.153 VT (7.4 d1 - 8.4 d2), where d1 and d2 are the relative errors of the two groups. Three
+scratch variants were run over the same 30 samples to find the rest: cascodes of 8u/12u gave
+8.78 mV, the amplifier pair at 32u/8u on top of that 8.78 mV, and R1 and R2 units of 2u/20u
+on top of both 8.87 mV. None of them moved the figure by more than the spread between such
+runs, so the remaining 5 to 6 mV is not yet traced to a device group, and the margin to the
+limit stays small.
 
 Design failures
 ---------------

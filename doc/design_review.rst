@@ -52,17 +52,18 @@ and the bench and row (or the one-off run) that shows the fix at work. Row names
        divider.
      - serious
      - The start-up pulls the amplifier's first-stage output (O2) low, so the amplifier itself
-       raises VBG until a copy of the core current passes half its nominal value.
+       raises VBG until a copy of the core current passes about 40% of its nominal value.
      - ``startup`` and ``startup_slow`` from the zero state, rows ``settle``, ``slow_start``
-       and ``startup_vref``. The 30 mismatch samples of ``startup`` are not run yet (pending).
+       and ``startup_vref``. 30 mismatch samples of ``startup`` at typical were run once and
+       are recorded in the design notes.
    * - 6
      - Trim switch on-resistance moves with VDDA and temperature and enters the TC and
        rejection budgets.
      - minor
      - Switches of W = 360 um keep the on-resistance of all five under 0.2% of R2 at
        slow_cold.
-     - One-off run at codes 16 and 31, recorded in the design notes. ``temperature`` and
-       ``supply_rejection`` at code 31 are not run yet (pending).
+     - One-off run at codes 16 and 31, and ``temperature`` and ``supply_rejection`` at
+       code 31 on every corner (``make sweeps``), recorded in the design notes
    * - 7
      - PCAS had no driver, and seven level shifters were planned for six logic outputs.
      - minor
@@ -100,3 +101,11 @@ and the bench and row (or the one-off run) that shows the fix at work. Row names
      - serious
      - A PMOS clamp on each collector with its gate on VCASN (see design notes).
      - ``startup``, row ``vce_startup``
+   * - 12
+     - Every closed trim switch has its gate at VDDA, so its gate capacitance couples VDDA
+       into R2. At code 31 the rejection at 100 kHz falls to 25.2 dB at fast_hot, 14 dB
+       below code 16.
+     - minor
+     - None yet. Feeding the switch gates from a quiet rail is an open item, and the stretch
+       row psrr_100k is met at code 16.
+     - ``supply_rejection`` at code 31 (``make sweeps``), recorded in the design notes

@@ -28,9 +28,28 @@ and takes its enable and trim code from 1.2 V logic.
 ## Results
 
 The figures below come from the schematic (kit models, junction areas on every MOS and
-estimated wire loads), at trim code 16, from the benches of `signoff/valgap.toml`.
+estimated wire loads), at trim code 16, from `signoff run signoff/valgap.toml`. The mismatch
+and noise rows hold at typical only. No figure comes from an extracted layout yet.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| VREF (V) | 1.17 to 1.23 | 1.1990 | 1.2044 | 1.1918 | function |
+| Box TC, -20 to 85 C (ppm/C) | 50 max | 9.8 | 15.5 | 24.7 | temperature |
+| VREF mismatch sigma, 30 samples (mV) | 10 max | 9.10 | | | dc |
+| Output noise, 10 Hz to 100 kHz (uVrms) | 80 max | 57.4 | | | noise |
+| DC supply rejection (dB) | 50 min | 75.3 | 74.7 | 85.7 | supply_rejection |
+| Rejection at 100 kHz, stretch (dB) | 30 min | 42.4 | 45.7 | 38.7 | supply_rejection |
+| Settling 50 us after a 10 us ramp (%) | 1 max | 0.003 | 0.125 | 0.000 | startup |
+| Settling after a 1 ms ramp (%) | 1 max | 0.000 | 0.0001 | 0.000 | startup_slow |
+| Largest npn13G2 Vce, 10 us ramps (V) | 1.2 max | 0.899 | 0.992 | 0.754 | startup |
+| Largest npn13G2 Vce, 1 ms ramps (V) | 1.2 max | 0.638 | 0.850 | 0.478 | startup_slow |
+| Supply current (uA) | 100 max | 62.0 | 58.5 | 66.9 | function |
+| IPTAT, pin at 0 and 1.5 V (uA) | 3.5 to 7.0 (4.75 to 5.25 at typical) | 5.03 | 4.10 | 6.37 | function |
+| Error loop phase margin (deg) | 45 min | 71.2 | 63.7 | 79.5 | loop_stability |
+| Buffer phase margin, 20 pF (deg) | 45 min | 65.8 | 68.7 | 58.7 | buffer_stability |
+| Trim span, codes 0 to 31 (mV) | 60 min | 77.1 | 64.6 | 90.4 | trim |
+| VREF with VDDD absent (V) | 0.05 max | 0.000 | 0.000 | 0.000 | no_vddd |
+| Model agreement (mV) | 1.5 max | not built | | | model |
 
 The rows still open, with their reasons, are listed in `signoff/pending`, which every run
 prints.
