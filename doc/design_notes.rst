@@ -219,6 +219,23 @@ on top of both 8.87 mV. None of them moved the figure by more than the spread be
 runs, so the remaining 5 to 6 mV is not yet traced to a device group, and the margin to the
 limit stays small.
 
+Noise
+-----
+
+The ``noise`` bench gives 57.4 uVrms at typical against 80 uVrms. The density falls as 1/f
+from 5 uV/rtHz at 10 Hz to about 200 nV/rtHz at 10 kHz, so flicker noise sets the figure.
+One scratch ``.noise`` run with a summary for every noise source ranked R2 and R1 (rppd,
+which the kit models with flicker noise) first, then the PMOS mirror, then the filter's
+rhigh segments. Its per-source figures were not reconciled with the total, so the ranking
+only guides the next noise work (wider R1 and R2 units and a larger mirror). The run also
+shows that the poly resistors make noise in ``.noise``.
+
+Array dummies
+-------------
+
+The plan places dummies around the 12 by 12 npn13G2 array. They carry no current, so the
+schematic leaves them out, and they come with the drawn core.
+
 Design failures
 ---------------
 
