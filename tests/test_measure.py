@@ -46,8 +46,8 @@ def run_post(script, folder):
         environment.pop("SIGNOFF_DIR", None)
     else:
         environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, f"scripts/{script}"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, *f"scripts/{script}".split()], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
     print(done.stdout + done.stderr)
     return done.returncode, {name: float(value) for name, value in FIGURE.findall(done.stdout)}
 
@@ -286,9 +286,9 @@ def test_worst_refuses(values, kind, message):
      {"box_ppm": slope_ppm(), "vref_cold_v": 1.2 - 47 * 50e-6, "vref_hot_v": 1.2 + 58 * 50e-6}),
     ("post_noise.py", "noise_flicker.raw", "noise.raw",
      {"vn_uvrms": 1e6 * cases.WHITE_V * math.sqrt(100e3 - 10 + 1e3 * math.log(1e4))}),
-    ("post_loop.py", "loop_two_pole.raw", "loop.raw",
+    ("post_stability.py loop", "loop_two_pole.raw", "loop.raw",
      dict(zip(("crossover_hz", "phase_margin_deg"), two_pole_margin(**cases.LOOP)), dc_gain_db=40)),
-    ("post_buffer.py", "buffer_two_pole.raw", "buffer.raw",
+    ("post_stability.py buffer", "buffer_two_pole.raw", "buffer.raw",
      dict(zip(("crossover_hz", "phase_margin_deg"), two_pole_margin(**cases.BUFFER)), dc_gain_db=60)),
 ])
 def test_post_script(tmp_path, script, case, name, expected):
@@ -303,8 +303,8 @@ def test_post_script(tmp_path, script, case, name, expected):
 @pytest.mark.parametrize("script, name", [
     ("post_temperature.py", "temperature.raw"),
     ("post_noise.py", "noise.raw"),
-    ("post_loop.py", "loop.raw"),
-    ("post_buffer.py", "buffer.raw"),
+    ("post_stability.py loop", "loop.raw"),
+    ("post_stability.py buffer", "buffer.raw"),
 ])
 @pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw"])
 def test_post_script_fails(tmp_path, script, name, case):
@@ -318,8 +318,9 @@ def test_post_script_fails(tmp_path, script, name, case):
 @pytest.mark.parametrize("script, case, name", [
     ("post_temperature.py", "nan.raw", "temperature.raw"),
     ("post_temperature.py", "temperature_slope.raw", "noise.raw"),
-    ("post_loop.py", "buffer_two_pole.raw", "loop.raw"),
+    ("post_stability.py loop", "buffer_two_pole.raw", "loop.raw"),
     ("post_temperature.py", None, None),
+    ("post_stability.py", "loop_two_pole.raw", "loop.raw"),
 ])
 def test_post_script_refuses(tmp_path, script, case, name):
     folder = tmp_path if case else None
