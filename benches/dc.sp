@@ -26,6 +26,15 @@ let vbg_op = v(xdut.vbg)
 let vref_v = vref_op
 print vref_v
 
+* Record the bias points of the core
+let vb_v = v(xdut.vb)
+let pg_v = v(xdut.pg)
+let vcasn_v = v(xdut.vcasn)
+let pcas_v = v(xdut.pcas)
+let c2_v = v(xdut.c2)
+let d1_v = v(xdut.xcore.d1)
+print vb_v pg_v vcasn_v pcas_v c2_v d1_v
+
 * Check it against a restart from EN rising
 save vref xdut.vbg
 tran 50n 100u

@@ -4,14 +4,14 @@
 .subckt valgap_npn8 C B E VSS
 * Self-heating is off on every unit. At under 0.5 uW a unit it warms the junction
 * by under 10 mK, and with it on ngspice stalls at zero collector current.
-xq1 C B E VSS npn13G2 selft=0
-xq2 C B E VSS npn13G2 selft=0
-xq3 C B E VSS npn13G2 selft=0
-xq4 C B E VSS npn13G2 selft=0
-xq5 C B E VSS npn13G2 selft=0
-xq6 C B E VSS npn13G2 selft=0
-xq7 C B E VSS npn13G2 selft=0
-xq8 C B E VSS npn13G2 selft=0
+xq1 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq2 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq3 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq4 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq5 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq6 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq7 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
+xq8 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
 .ends valgap_npn8
 
 * R2 trim segment with its shorting switch

@@ -52,7 +52,7 @@ Operation
 ---------
 
 While EN is 1 the control logic passes the trim code to the five switches of R2, and VREF
-rises by about 2.5 mV for each code step at typical. While EN is 0, or while VDDD is absent, power-down
+rises by about 2.5 mV for each code step at typical (``trim`` bench). While EN is 0, or while VDDD is absent, power-down
 is asserted: every branch is off, VREF is pulled to VSS, IPTAT is off and the IBIAS current is
 returned to VSS. VDDA may rise before or after VDDD. After VDDA ramps up with EN high, VREF is
 within 1% of its final value 50 us after the ramp ends. Most of that time is the settling of
@@ -69,75 +69,92 @@ Characteristics
      - slow_cold
      - fast_hot
      - Limit
+     - Bench
    * - VREF at code 16 (V)
      - 1.1990
      - 1.2044
      - 1.1918
      - 1.17 to 1.23
+     - function
    * - box TC, -20 to 85 C (ppm/C)
      - 9.8
      - 15.5
      - 24.7
      - 50 max
+     - temperature
    * - VREF mismatch, one sigma (mV)
      - 9.10
      -
      -
      - 10 max
+     - dc, 30 samples
    * - output noise, 10 Hz to 100 kHz (uVrms)
      - 57.4
      - 49.8
      - 67.3
      - 80 max at typical
+     - noise
    * - DC supply rejection (dB)
      - 75.3
      - 74.7
      - 85.7
      - 50 min
+     - supply_rejection
    * - supply rejection at 100 kHz (dB)
      - 42.4
      - 45.7
      - 38.7
      - 30 min (stretch)
+     - supply_rejection
    * - supply current (uA)
      - 62.0
      - 58.5
      - 66.9
      - 100 max at typical
+     - function
    * - IPTAT into 0 to 1.5 V (uA)
      - 5.03
      - 4.10
      - 6.37
      - 3.5 to 7.0
+     - function
    * - trim span, codes 0 to 31 (mV)
      - 77.1
      - 64.6
      - 90.4
      - 60 min
+     - trim
    * - settling 50 us after a 10 us ramp (%)
      - 0.003
      - 0.125
      - 0.000
      - 1 max
+     - startup
    * - largest npn13G2 Vce, any state (V)
      - 0.899
      - 0.992
      - 0.754
      - 1.2 max
+     - startup
    * - error loop phase margin (deg)
      - 71.2
      - 63.7
      - 79.5
      - 45 min
+     - loop_stability
    * - buffer phase margin with 20 pF (deg)
      - 65.8
      - 68.7
      - 58.7
      - 45 min
+     - buffer_stability
 
-Every figure is from the schematic at code 16, from the benches of the signoff
-configuration. The noise figures at slow_cold and fast_hot are single runs outside CI, and
-the mismatch row is a 30-sample run at typical. Corners are typical (tt, 3.3 V, 27 C),
+Every figure is from the schematic at code 16, from the named bench of the signoff
+configuration in the CI run of ``signoff run signoff/valgap.toml``. The noise figures at
+slow_cold and fast_hot are single runs of the same bench outside CI (``signoff sim
+signoff/valgap.toml noise --corner slow_cold``, and likewise fast_hot), and the mismatch row
+is the 30-sample run at typical. The largest Vce is taken over the 10 us ramp up, the EN
+toggle and the ramp down. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -20 C, passives and npn13G2 worst case) and fast_hot (ff, 3.6 V,
 85 C, best case).
 

@@ -9,8 +9,9 @@ line says otherwise.
 Operating point
 ---------------
 
-The table holds the operating point at code 16 from a ``.op`` of the whole macro with the
-``dc`` bench's loads, at each locked corner.
+The table holds the operating point at code 16 from the ``.op`` of the ``dc`` bench (whole
+macro with the harness loads), run with ``signoff sim signoff/valgap.toml dc --corner``
+at each locked corner.
 
 .. list-table::
    :header-rows: 1
@@ -19,26 +20,34 @@ The table holds the operating point at code 16 from a ``.op`` of the whole macro
      - typical
      - slow_cold
      - fast_hot
-   * - VBG (V)
-     - 1.1993
-     - 1.2046
-     - 1.1923
+   * - VREF (V)
+     - 1.1990
+     - 1.2044
+     - 1.1918
    * - VB (V)
      - 1.0399
-     - 1.0445
+     - 1.0446
      - 1.0338
    * - PG (V)
      - 2.207
      - 1.876
      - 2.526
+   * - D1 (V)
+     - 1.965
+     - 1.735
+     - 2.132
+   * - C2 (V)
+     - 0.888
+     - 0.988
+     - 0.765
    * - VCASN (V)
      - 2.127
      - 2.280
      - 1.960
    * - PCAS (V)
      - 0.829
-     - 0.33
-     - 1.32
+     - 0.353
+     - 1.329
 
 Offset gain of the error loop
 -----------------------------
@@ -78,8 +87,9 @@ judged by that row rather than by this gain.
 Trim switch on-resistance
 -------------------------
 
-The voltage across the closed trim switches was read from ``.op`` of the whole macro and
-compared with the drop across R2. The ohm figures scale the share by the typical rppd unit of
+The voltage across the closed trim switches was read from ``.op`` of the whole macro, in a
+scratch deck with the harness loads run once at each corner, and compared with the drop
+across R2. The ohm figures scale the share by the typical rppd unit of
 2639 ohm.
 
 .. list-table::
@@ -219,6 +229,11 @@ on top of both 8.87 mV. None of them moved the figure by more than the spread be
 runs, so the remaining 5 to 6 mV is not yet traced to a device group, and the margin to the
 limit stays small.
 
+The same 30 samples were also run at the other corners (``signoff sim signoff/valgap.toml dc
+--corner slow_cold``, and likewise fast_hot). They give 8.10 mV at slow_cold and 10.20 mV at
+fast_hot. The row holds at typical only, but the fast_hot figure shows that the thin margin
+at typical is real.
+
 Noise
 -----
 
@@ -242,14 +257,14 @@ Design failures
 Floating collectors in power-down
    With PD asserted the cascodes and their bleeds are off, so C1 and C2 have no DC path. The
    input pair's gate capacitance to its well lifts them as VDDA moves, and Q2 reached
-   1.198 V collector-emitter on the 10 us ramp down at typical. A small PMOS from each
+   1.198 V collector-emitter in the ``startup`` bench at typical. A small PMOS from each
    collector to VSS with its gate on VCASN now clamps the collectors near one threshold while
    VCASN is low. In operation its gate sits 1.2 V above its source, so it is off. The same
    run then gave 0.899 V.
 
 Simulator stall at zero collector current
-   With VDDD absent the core carries no current, and ngspice stopped with a time step too
-   small in an npn13G2 at 7.2 us into the ramp. The kit's self-heating network was the cause,
+   With VDDD absent the core carries no current, and ngspice stopped the ``no_vddd`` bench at
+   typical with a time step too small in an npn13G2, 7.2 us into the ramp. The kit's self-heating network was the cause,
    so every unit now has ``selft=0``. A unit dissipates under 0.5 uW in operation, which warms
    it by under 10 mK through the card's thermal resistance, so the figures do not move.
 
@@ -257,8 +272,8 @@ Level shifter stack
    The first pull-up of the level shifter was a stack of seven long PMOS under a diode. When
    the latch flipped at EN falling, an inner node of the stack swung to -4.3 V and back in one
    step at slow_cold, and ngspice stopped 0.28 us after EN fell in ``dc``, ``startup`` and
-   ``startup_slow``. One long PMOS under the diode replaced the stack. The shifter draws up to
-   14 nA from VDDA with IN high (fast_hot) and still holds OUT low and OUTB high with VDDD at
+   ``startup_slow``. One long PMOS under the diode replaced the stack. In an operating-point testbench of the
+   shifter alone it draws up to 14 nA from VDDA with IN high (fast_hot) and still holds OUT low and OUTB high with VDDD at
    0 V at every corner and at the crossings.
 
 Operating point in the wrong state
@@ -274,9 +289,9 @@ Trim sweep through the logic
    code parameter, resets and solves ``.op`` once for each of the 32 codes.
 
 IPTAT above its typical window
-   With a 1:1 copy of the core's PMOS mirror, IPTAT was 5.29 uA at typical against 4.75 to
-   5.25 uA, since the Q2 branch also carries the cascode bleed. The copy is now 0.95 of the
-   mirror device (W = 7.6 um), which gives 5.03 uA.
+   With a 1:1 copy of the core's PMOS mirror, IPTAT was 5.29 uA in the ``function`` bench at
+   typical against 4.75 to 5.25 uA, since the Q2 branch also carries the cascode bleed. The
+   copy is now 0.95 of the mirror device (W = 7.6 um), which gives 5.03 uA.
 
 Bias source of the testbenches
    The 2 uA IBIAS source first collapsed with VDDA through ``min`` and ``max``, and its
@@ -284,8 +299,17 @@ Bias source of the testbenches
    replaced it.
 
 Output buffer
-   The buffer meets its phase margin with a plain Miller stage, but needs about 29 uA to slew
-   20 pF at 1 V/us, against a budget of 26 uA. Its gain margin is 5.5 dB at slow_cold, set by
+   In testbenches of the buffer alone (20 pF load, filter in front, three corners) it meets
+   its phase margin with a plain Miller stage, but needs about 29 uA to slew 20 pF at
+   1 V/us, against a budget of 26 uA. Its gain margin there is 5.5 dB at slow_cold, set by
    the mirror pole of the long first-stage loads. The input pair's gate capacitance kicks the
    filter node by about 0.2 V when the buffer turns on, and VREF then settles with the
    filter's time constant.
+
+Testbench slips
+   Three bench errors were met and mended before any figure was recorded. The ``startup``
+   decks first put parameter expressions in braces inside ``.control``, where ngspice does
+   not evaluate them, so the transient had no stop time. The ``noise`` bench named VDDA as
+   its input source without an AC value, and ngspice refused the analysis. The VREF-off
+   figure was a plain maximum that came out a few nV below zero, which would meet its limit
+   only by its sign, so it is now the largest magnitude.

@@ -1,11 +1,13 @@
 # Measurement and raw file tests
 
+import atexit
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +19,11 @@ from valgap.measure import (MeasureError, box_tc_ppm, loop_gain_unity_follower, 
 from valgap.rawfile import RawFileError, find_plot, load, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+
+# Write the raw-file cases into a scratch folder, since no raw file is committed
+CASES = Path(tempfile.mkdtemp(prefix="valgap_cases_"))
+cases.main(CASES)
+atexit.register(shutil.rmtree, CASES, ignore_errors=True)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
