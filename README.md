@@ -83,5 +83,5 @@ outside CI.
 | `valgap/` | measurement code: raw-file reader, box TC, noise integral and loop margins |
 | `scripts/` | control synthesis, probed top generator, post-processing and plots |
 | `signoff/` | configuration, limits and the list of open items |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
+| `tests/` | pytest cases, and in `tests/cases/` the script that writes their raw-file inputs at test time |
 | `doc/` | datasheet, design review and design notes |
