@@ -1,9 +1,10 @@
 # Valgap
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim test netlists plots sweeps
+.PHONY: all setup sim test netlists plots sweeps layout
 
 all: test
 
@@ -12,12 +13,12 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Run the whole macro at typical and print VREF, IPTAT and the supply current
-sim: setup
+sim: setup layout
 	mkdir -p build
 	signoff sim signoff/valgap.toml function --corner typical | tee build/sim.log | grep -E "^function|^row"
 
 # Run the unit tests, then every signoff configuration
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -v tests
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
@@ -40,3 +41,8 @@ sweeps:
 		signoff sim signoff/valgap.toml temperature --corner $$corner --at code=31; \
 		signoff sim signoff/valgap.toml supply_rejection --corner $$corner --at code=31; \
 	done 2>&1 | tee build/sweeps.log
+
+# Draw the core's layout and check the latch-up and wide-metal rules on it
+layout:
+	$(PYTHON_EXE) scripts/draw_core.py build/valgap_core.gds
+	$(PYTHON) scripts/check_layout_rules.py build/valgap_core.gds valgap_core

@@ -3,11 +3,12 @@
 .include valgap_probed.sp
 .include harness.sp
 
-* Macro with the buffer input opened after the filter
-xdut vdda vddd 0 en trim0 trim1 trim2 trim3 trim4 ibias vref iptat bufin vfilt valgap_probed_buffer
+* Macro with the buffer loop opened at its feedback gate
+xdut vdda vddd 0 en trim0 trim1 trim2 trim3 trim4 ibias vref iptat after valgap_probed_buffer
 
-* Drive, 0 V at DC, adding AC at the buffer input
-vdrive bufin vfilt dc 0 ac 1
+* Probe, 0 V at DC, injecting AC between VREF and the feedback gate
+vprobe after before dc 0 ac 1
+vout before vref dc 0
 
 * Supplies and enable, static
 vdda vdda 0 {vdd}
@@ -17,9 +18,9 @@ vlift lift 0 0
 
 .control
 set num_threads=1
-save bufin vref
+save before after
 ac dec 50 1 1g
-write buffer.raw v(bufin) v(vref)
+write buffer.raw v(before) v(after)
 .endc
 
 .end

@@ -12,9 +12,12 @@ vddd vddd 0 {vddd}
 ven en_drive 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 21u 0 21.001u {vddd})
 vlift lift 0 0
 
+* Temperature as a node voltage, for the saturation voltages below
+btemp tsense 0 v=temper
+
 * Guide the operating point to the conducting state, whose level the transient then checks
-.nodeset v(xdut.vbg)=1.2 v(xdut.vb)=1.04 v(xdut.xcore.e)=0.41 v(xdut.c1)=0.9 v(xdut.c2)=0.9
-.nodeset v(xdut.pg)={vdd-1.1} v(xdut.vcasn)=2.1 v(xdut.hold)=0 v(vref)=1.2
+.nodeset v(xdut.vbg)=1.2 v(xdut.vb)=1.04 v(xdut.e)=0.41 v(xdut.c1)=1.2 v(xdut.c2)=1.2 v(xdut.d1)={vdd-1.3}
+.nodeset v(xdut.pg)={vdd-1.3} v(xdut.vcasn)=2.2 v(xdut.hold)=0 v(vref)=1.2
 
 .control
 set num_threads=1
@@ -32,8 +35,48 @@ let pg_v = v(xdut.pg)
 let vcasn_v = v(xdut.vcasn)
 let pcas_v = v(xdut.pcas)
 let c2_v = v(xdut.c2)
-let d1_v = v(xdut.xcore.d1)
+let d1_v = v(xdut.d1)
 print vb_v pg_v vcasn_v pcas_v c2_v d1_v
+
+* Hold the mirror's drains equal
+let d1_pg_mv = 1000*(v(xdut.d1) - v(xdut.pg))
+print d1_pg_mv
+
+* Keep both base-collector junctions off
+let vcb_q1_v = v(xdut.c1) - v(xdut.vb)
+let vcb_q2_v = v(xdut.c2) - v(xdut.vb)
+print vcb_q1_v vcb_q2_v
+
+* Saturation voltages of the mirror and cascodes, read at each corner by the saturation bench
+* A run away from the three corners takes the nearest corner's values.
+let vdsat_p = 0.4098
+let vdsat_n = 0.3274
+if v(tsense) < 3.5
+  let vdsat_p = 0.3417
+  let vdsat_n = 0.2862
+end
+if v(tsense) > 56
+  let vdsat_p = 0.5036
+  let vdsat_n = 0.3870
+end
+
+* Least margin of the four, Vds less the saturation voltage
+let margin_mp1 = v(vdda) - v(xdut.d1) - vdsat_p
+let margin_mp2 = v(vdda) - v(xdut.pg) - vdsat_p
+let margin_mc1 = v(xdut.d1) - v(xdut.c1) - vdsat_n
+let margin_mc2 = v(xdut.pg) - v(xdut.c2) - vdsat_n
+let sat_margin_mv = margin_mp1
+if margin_mp2 < sat_margin_mv
+  let sat_margin_mv = margin_mp2
+end
+if margin_mc1 < sat_margin_mv
+  let sat_margin_mv = margin_mc1
+end
+if margin_mc2 < sat_margin_mv
+  let sat_margin_mv = margin_mc2
+end
+let sat_margin_mv = 1000*sat_margin_mv
+print sat_margin_mv
 
 * Check it against a restart from EN rising
 save vref xdut.vbg

@@ -6,8 +6,13 @@
 * Macro with the error loop opened at VBG
 xdut vdda vddd 0 en trim0 trim1 trim2 trim3 trim4 ibias vref iptat before after valgap_probed_loop
 
-* Probe, 0 V at DC, injecting AC between the amplifier output and the divider
-vprobe after before dc 0 ac 1
+* Break at VBG, 0 V at DC, from the amplifier output to the divider
+* The amplifier output impedance is close to the divider's above 100 kHz, so the loop gain is
+* taken from a voltage and a current injection at the same node.
+vprobe probe before dc 0 ac 1
+vsense_amp probe inject dc 0
+vsense_loop inject after dc 0
+iinject 0 inject dc 0 ac 0
 
 * Supplies and enable, static
 vdda vdda 0 {vdd}
@@ -17,9 +22,17 @@ vlift lift 0 0
 
 .control
 set num_threads=1
-save before after
+save before after vsense_amp#branch vsense_loop#branch
+
+* Inject a voltage in series
 ac dec 50 1 1g
-write loop.raw v(before) v(after)
+write loop_v.raw v(before) v(after)
+
+* Inject a current into the node
+alter @vprobe[acmag]=0
+alter @iinject[acmag]=1
+ac dec 50 1 1g
+write loop_i.raw i(vsense_amp) i(vsense_loop)
 .endc
 
 .end

@@ -16,7 +16,7 @@ vlift lift 0 0
 
 .control
 set num_threads=1
-save vref vdda en xdut.c1 xdut.c2 xdut.xcore.e xdut.xcore.eq1
+save vref vdda en xdut.c1 xdut.c2 xdut.e xdut.eq1
 tran 20n 281u
 write startup.raw v(vref) v(vdda) v(en)
 
@@ -34,12 +34,18 @@ print vref_off_v
 meas tran vref_restart_v avg v(vref) from=246u to=251u
 
 * Largest collector-emitter voltage of either transistor group
-let vce_q1 = v(xdut.c1) - v(xdut.xcore.eq1)
-let vce_q2 = v(xdut.c2) - v(xdut.xcore.e)
+let vce_q1 = v(xdut.c1) - v(xdut.eq1)
+let vce_q2 = v(xdut.c2) - v(xdut.e)
 meas tran vce_q1_max max vce_q1
 meas tran vce_q2_max max vce_q2
 let vce_max_v = max(vce_q1_max, vce_q2_max)
 print vce_max_v
+
+* Lowest collector voltage, so no collector is pulled below VSS in power-down or at a supply edge
+meas tran c1_min min v(xdut.c1)
+meas tran c2_min min v(xdut.c2)
+let collector_min_v = min(c1_min, c2_min)
+print collector_min_v
 .endc
 
 .end

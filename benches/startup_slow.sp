@@ -11,12 +11,17 @@ vdda vdda 0 pwl(0 0 1u 0 1001u {vdd} 1241u {vdd} 2241u 0)
 vddd vddd 0 pwl(0 0 1u 0 1001u {vddd})
 
 * EN follows VDDD, falls for 60 us and rises again
-ven en_drive 0 pwl(0 0 1u 0 1001u {vddd} 1091u {vddd} 1091u 0 1151u 0 1151u {vddd})
+ven en_drive 0 pwl(0 0 1u 0 1001u {vddd} 1091u {vddd} 1091.001u 0 1151u 0 1151.001u {vddd})
 vlift lift 0 0
+
+* Tighten the absolute tolerances
+* With the defaults ngspice stopped at fast_hot with a time step too small 2 us after PD
+* released at VDDA near 1.32 V on the extracted core.
+.options abstol=1e-11 vntol=1e-5
 
 .control
 set num_threads=1
-save vref xdut.c1 xdut.c2 xdut.xcore.e xdut.xcore.eq1
+save vref xdut.c1 xdut.c2 xdut.e xdut.eq1
 tran 200n 2261u
 
 * Settling 50 us after the ramp, against the value just before EN falls
@@ -33,12 +38,18 @@ print vref_off_v
 meas tran vref_restart_v avg v(vref) from=1236u to=1241u
 
 * Largest collector-emitter voltage of either transistor group
-let vce_q1 = v(xdut.c1) - v(xdut.xcore.eq1)
-let vce_q2 = v(xdut.c2) - v(xdut.xcore.e)
+let vce_q1 = v(xdut.c1) - v(xdut.eq1)
+let vce_q2 = v(xdut.c2) - v(xdut.e)
 meas tran vce_q1_max max vce_q1
 meas tran vce_q2_max max vce_q2
 let vce_max_v = max(vce_q1_max, vce_q2_max)
 print vce_max_v
+
+* Lowest collector voltage, so no collector is pulled below VSS in power-down or at a supply edge
+meas tran c1_min min v(xdut.c1)
+meas tran c2_min min v(xdut.c2)
+let collector_min_v = min(c1_min, c2_min)
+print collector_min_v
 .endc
 
 .end

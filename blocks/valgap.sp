@@ -2,6 +2,7 @@
 
 .include valgap_control.sp
 .include valgap_level_shifter.sp
+.include valgap_gate_filter.sp
 .include valgap_bias.sp
 .include valgap_core.sp
 .include valgap_error_amp.sp
@@ -16,22 +17,25 @@
 xcontrol VDDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 PDBL SWL0 SWL1 SWL2 SWL3 SWL4 valgap_control
 
 * Level shifters to VDDA, PD held asserted while VDDD is off
-xshift_pd VDDA VDDD VSS PDBL PDB PD valgap_level_shifter
-xshift_sw0 VDDA VDDD VSS SWL0 SW0 SWB0 valgap_level_shifter
-xshift_sw1 VDDA VDDD VSS SWL1 SW1 SWB1 valgap_level_shifter
-xshift_sw2 VDDA VDDD VSS SWL2 SW2 SWB2 valgap_level_shifter
-xshift_sw3 VDDA VDDD VSS SWL3 SW3 SWB3 valgap_level_shifter
-xshift_sw4 VDDA VDDD VSS SWL4 SW4 SWB4 valgap_level_shifter
+* The trim switch gates take a filtered VDDA, since at VDDA itself they cost 12 to 19 dB of
+* rejection at 100 kHz with every switch closed.
+xshift_pd VDDA VDDA VDDD VSS PDBL PDB PD valgap_level_shifter
+xgate_filter VDDA VDDO VSS valgap_gate_filter
+xshift_sw0 VDDA VDDO VDDD VSS SWL0 SW0 SWB0 valgap_level_shifter
+xshift_sw1 VDDA VDDO VDDD VSS SWL1 SW1 SWB1 valgap_level_shifter
+xshift_sw2 VDDA VDDO VDDD VSS SWL2 SW2 SWB2 valgap_level_shifter
+xshift_sw3 VDDA VDDO VDDD VSS SWL3 SW3 SWB3 valgap_level_shifter
+xshift_sw4 VDDA VDDO VDDD VSS SWL4 SW4 SWB4 valgap_level_shifter
 
 * Reference loop
-xbias VDDA VSS IBIAS VCASN PCAS IBP IBN IBBUF PD PDB valgap_bias
-xcore VDDA VSS VB VBG VCASN PG C1 C2 TAIL O1 O2 SW0 SW1 SW2 SW3 SW4 valgap_core
-xamp VDDA VSS TAIL O1 O2 VBG IBP HOLD PD valgap_error_amp
-xstartup VDDA VSS PG HOLD VCASN IBN PD valgap_startup
+xbias VDDA VSS IBIAS VBG VCASN PCAS IBA IBN IBBUF PD PDB valgap_bias
+xcore VDDA VSS VB VBG VCASN PG D1 C1 C2 E EQ1 TAIL O1 O2 SW0 SW1 SW2 SW3 SW4 PD PDB valgap_core
+xamp VDDA VSS TAIL O1 O2 VBG IBA HOLD PD PDB valgap_error_amp
+xstartup VDDA VSS PG HOLD IBN PD valgap_startup
 
 * Output path
 xfilter VBG VFILT VSS valgap_filter
-xbuffer VDDA VSS VFILT VREF IBBUF PD valgap_buffer
+xbuffer VDDA VSS VFILT VREF VREF IBBUF PD valgap_buffer
 xptat VDDA PG PCAS IPTAT PD valgap_ptat_mirror
 
 * Wire loads of the routes between blocks

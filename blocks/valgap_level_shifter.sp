@@ -1,6 +1,6 @@
 * Valgap level shifter
 
-.subckt valgap_level_shifter VDDA VDDD VSS IN OUT OUTB
+.subckt valgap_level_shifter VDDA VDDO VDDD VSS IN OUT OUTB
 
 * invert IN on VDDD
 xmp0 INB IN VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ gate load of xmn2 only
@@ -29,10 +29,10 @@ xmp10 p1 p1 VDDA VDDA sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u p
 xmp11 VDDA A VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ gate cap lifts A with VDDA
 xmn11 VSS B VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ gate cap holds B at VSS
 
-* buffer the outputs
-xmp12 OUT A VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 60 fF in about 1 ns
+* buffer the outputs on VDDO, which is VDDA itself or a filtered copy of it
+xmp12 OUT A VDDO VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 60 fF in about 1 ns
 xmn12 OUT A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 60 fF in about 1 ns
-xmp13 OUTB OUT VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 60 fF in about 1 ns
+xmp13 OUTB OUT VDDO VDDA sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 60 fF in about 1 ns
 xmn13 OUTB OUT VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ 60 fF in about 1 ns
 
 .ends valgap_level_shifter

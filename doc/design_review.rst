@@ -7,6 +7,10 @@ worked by hand. The table keeps every case that held, with the fix that the desi
 and the bench and row (or the one-off run) that shows the fix at work. Row names are those of
 ``signoff/valgap.toml`` and the limits file that it includes.
 
+Cases 4, 10 and 11 describe the first transistor cut. Its fixes (a VCASN hold level, PMOS
+clamps on the collectors) were replaced in the revised core by the fixes of cases 14 and 15,
+and the rows that cover them are unchanged.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -106,6 +110,101 @@ and the bench and row (or the one-off run) that shows the fix at work. Row names
        into R2. At code 31 the rejection at 100 kHz falls to 25.2 dB at fast_hot, 14 dB
        below code 16.
      - minor
-     - None yet. Feeding the switch gates from a quiet rail is an open item, and the stretch
-       row psrr_100k is met at code 16.
-     - ``supply_rejection`` at code 31 (``make sweeps``), recorded in the design notes
+     - Fixed in the revised core, see case 19.
+     - ``supply_rejection`` at code 31 and every corner, row ``psrr_100k_code31``
+
+Second round
+------------
+
+The first transistor cut was read as a reviewer reads one: its netlists, the bias points
+that the ``dc`` bench prints over its 30 fixed-seed samples, its start-up waveforms at
+slow_cold and fast_hot, and its loop-gain sweeps. The cases below were found there or while
+the revised core was brought up. Each traces back to the plan, which was revised, and each
+fix is in the revised circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - D1 had no defined level. The amplifier sensed C1 and C2, so D1 floated between two
+       balance conditions. Over the 30 ``dc`` samples at typical D1 lay from 1.19 to 3.02 V
+       with PG at 2.21 V, and the mirror or a cascode left saturation in most samples.
+     - serious
+     - The amplifier's NMOS pair senses D1 against PG, RDP (540 kOhm) between them bounds
+       the D1 stage's gain near 4, and the mirror is 24u/14u at an overdrive near 0.55 V.
+     - ``dc`` at every corner and over 30 samples at typical, rows ``core_d1_level``,
+       ``core_d1_level_mismatch``, ``core_saturation`` and ``core_saturation_mismatch``
+   * - 14
+     - The base-collector junctions were forward biased by 0.06 to 0.27 V, since the VCASN
+       replica copied VB's nominal level (Q1's Vce 0.21 V at fast_hot).
+     - serious
+     - VCASN is a cascode replica standing on VBG, so the collectors sit at VBG, about
+       0.1 to 0.19 V above VB, and follow VB from 0 V during a start.
+     - ``dc`` at every corner, rows ``core_vcb_q1`` and ``core_vcb_q2``; rows
+       ``vce_startup`` and ``vce_slow_start``
+   * - 15
+     - The collectors floated in power-down. C2 rested at -0.28 V at slow_cold, and EN
+       rising kicked it to -0.8 V.
+     - serious
+     - NMOS pulls gated by PD hold C1 and C2 at VSS, and VCASN falls slowly through a weak
+       pull, so it does not kick them below VSS.
+     - ``startup`` and ``startup_slow`` at every corner, rows ``startup_collector_min`` and
+       ``slow_start_collector_min``
+   * - 16
+     - The error loop's single voltage injection at VBG is not valid, since the amplifier's
+       output impedance is comparable to the divider's above 100 kHz. It read a false 0 dB
+       loop gain from 8 MHz up.
+     - serious
+     - A voltage and a current injection at VBG from two AC runs of one deck, combined by
+       Middlebrook's formula in ``valgap/measure.py``. The buffer is broken at its feedback
+       gate.
+     - ``loop_stability`` and ``buffer_stability`` at every corner; tests of the combination
+       on a loop behind known impedances in ``tests/test_measure.py``
+   * - 17
+     - The buffer's gain margin was 4.6 dB at slow_cold and no row judged gain margin.
+     - serious
+     - Input pair shortened to l = 4 um, tail and Miller capacitor doubled (see design
+       notes). Gain margin rows on both loops.
+     - rows ``loop_gain_margin`` and ``buffer_gain_margin`` at every corner, and the four
+       crossings in the design notes
+   * - 18
+     - Noise was set by flicker of the 1 by 10 um rppd units and the small mirror
+       (57.4 uVrms).
+     - minor
+     - R1, R2 and trim units of 3 um width, a larger and longer mirror, 8 uA a branch, RDP
+       of 540 kOhm, long first-stage loads in the amplifier.
+     - row ``noise``, stretch row ``noise_stretch`` (40 uVrms), ranking by variants in the
+       design notes
+   * - 19
+     - Gates of closed trim switches at VDDA cost 14 dB of rejection at 100 kHz at code 31.
+     - minor
+     - The switch level shifters' output stages run from a filtered copy of VDDA
+       (``valgap_gate_filter``, 1.9 MOhm and 10 pF).
+     - ``supply_rejection`` at code 31 and every corner, row ``psrr_100k_code31``
+   * - 20
+     - With the NMOS pair, the PMOS loads put the amplifier's output on VDDA's side. A PMOS
+       second stage with its Miller capacitor tied VBG to VDDA above the crossover, and the
+       rejection at 100 kHz fell from about 40 to 19.5 dB.
+     - serious
+     - Both load currents are turned down to VSS, and the second stage is an NMOS with a
+       PMOS source, so the Miller capacitor is referred to VSS.
+     - ``supply_rejection`` at every corner, row ``psrr_100k``
+   * - 21
+     - With EN high and VDDA ramped to 0 V in 10 us, the mirror's gates drag PG, and the
+       collectors through the cascodes, to -0.26 V.
+     - minor
+     - Capacitors from PG (1.5 pF) and D1 (1 pF) to VSS. The pair is sized so that a VDDA
+       step moves D1 and PG alike.
+     - rows ``startup_collector_min`` and ``psrr_100k``
+   * - 22
+     - Any slip in the Miller capacitor of the error amplifier must show in CI.
+     - minor
+     - A planted fault draws it at a tenth of its area.
+     - ``[[fault]]`` in ``signoff/valgap.toml``, which must fail ``loop_phase_margin``
+

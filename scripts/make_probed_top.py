@@ -9,13 +9,13 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "blocks" / "valgap.sp"
 TARGET = ROOT / "benches" / "valgap_probed.sp"
 
-# Each variant opens one wire of the top level to two ports, so that a bench can put its
-# loop-gain probe there: the instance keeps the first name and the rest of the net the second.
+# Each variant opens one port of one instance to two ports of the top level, so that a bench
+# can put its loop-gain probe there: the port keeps the first name and the rest of the net the second.
 VARIANTS = [
-    ("valgap_probed_loop", "xamp", "VBG", "VBG_AMP",
+    ("valgap_probed_loop", "xamp", 6, "VBG", "VBG_AMP",
      "error loop opened between the amplifier output and the core's divider"),
-    ("valgap_probed_buffer", "xbuffer", "VFILT", "VFILT_BUFFER",
-     "buffer input opened after the filter"),
+    ("valgap_probed_buffer", "xbuffer", 5, "VREF", "VREF_FB",
+     "buffer loop opened at its feedback gate"),
 ]
 
 
@@ -26,19 +26,21 @@ def top_level(text):
     return match[1].split(), match[2]
 
 
-def variant(ports, body, name, instance, net, opened, about):
+def variant(ports, body, name, instance, position, net, opened, about):
     lines, found = [], 0
     for line in body.strip("\n").split("\n"):
         words = line.split()
         if words and words[0].lower() == instance:
-            if words.count(net) != 1:
-                sys.exit(f"make_probed_top: {instance} does not use {net} exactly once")
-            words[words.index(net)] = opened
+            if len(words) <= position or words[position] != net:
+                sys.exit(f"make_probed_top: port {position} of {instance} is not {net}")
+            words[position] = opened
             line, found = " ".join(words), found + 1
         lines.append(line)
     if found != 1:
         sys.exit(f"make_probed_top: no single instance {instance} in the top level")
-    head = f".subckt {name} {' '.join(ports)} {opened} {net}"
+    # A net that is a port already is not listed twice
+    extra = [opened] if net in ports else [opened, net]
+    head = f".subckt {name} {' '.join(ports + extra)}"
     return "\n".join([f"* {about}", head, *lines, f".ends {name}", ""])
 
 

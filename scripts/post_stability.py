@@ -1,43 +1,80 @@
 #!/usr/bin/env python3
 # Loop stability figures
 #
-# The deck writes its AC sweep into its run folder, which is ngspice's working directory and
-# $SIGNOFF_DIR. The error loop is broken by a series source, + at the side that returns to
-# the amplifier input (after) and - at the node that the amplifier output drives (before):
-#   vprobe after before dc 0 ac 1
-#   write loop.raw v(before) v(after)
-# The buffer is a unity-gain follower driven at its input:
-#   vdrive bufin vfilt dc 0 ac 1
-#   write buffer.raw v(bufin) v(vref)
+# The deck writes its AC sweeps into its run folder, which is ngspice's working directory and
+# $SIGNOFF_DIR. The error loop is broken at VBG, between the amplifier output (before) and the
+# divider (after). A series source, + at after, gives the voltage run, and a current source into
+# the node between two 0 V sensing sources gives the current run on the same frequency points:
+#   write loop_v.raw v(before) v(after)
+#   write loop_i.raw i(vsense_amp) i(vsense_loop)
+# vsense_amp carries the current from the amplifier into the node, vsense_loop the current from
+# the node into the divider. Both runs are needed because neither impedance at VBG is negligible.
+# The buffer is broken at the gate of its feedback transistor, where a series source alone is
+# valid:
+#   write buffer.raw v(before) v(after)
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 # Put the project root on the path, since the script runs as a plain file
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from valgap import Error
-from valgap.measure import loop_figures, loop_gain_unity_follower, loop_gain_voltage_injection
+from valgap.measure import (MeasureError, break_impedance_ratio, loop_figures, loop_gain_current_injection,
+                            loop_gain_double_injection, loop_gain_voltage_injection, stability_figures)
 from valgap.rawfile import load, run_file
 
-LOOPS = {
-    "loop": ("loop.raw", "v(before)", "v(after)", loop_gain_voltage_injection),
-    "buffer": ("buffer.raw", "v(bufin)", "v(vref)", loop_gain_unity_follower),
-}
+LOOPS = ("loop", "buffer")
+
+
+def read(file_name, *names):
+    path = run_file(file_name)
+    print(f"post_stability: reading {path}", flush=True)
+    frequency, *values = load(path, "frequency", *names)
+    print(f"post_stability: {len(frequency)} points from {frequency.min():g} to {frequency.max():g} Hz", flush=True)
+    return frequency, values
+
+
+def double_injection():
+    frequency, (v_before, v_after) = read("loop_v.raw", "v(before)", "v(after)")
+    current_frequency, (i_driver, i_load) = read("loop_i.raw", "i(vsense_amp)", "i(vsense_loop)")
+    if frequency.shape != current_frequency.shape or not np.allclose(frequency, current_frequency, rtol=1e-9, atol=0):
+        raise MeasureError("the voltage and the current run are not on the same frequency points")
+    voltage_gain = loop_gain_voltage_injection(v_before, v_after)
+    current_gain = loop_gain_current_injection(i_driver, i_load)
+    loop_gain = loop_gain_double_injection(voltage_gain, current_gain)
+
+    # Report what the voltage run alone would give, and how the impedances split near the crossover
+    try:
+        alone, crossings = loop_figures(frequency, voltage_gain)
+        print(f"post_stability: the voltage run alone reads {alone['phase_margin_deg']:.4g} deg at "
+              f"{alone['crossover_hz']:.4g} Hz with {len(crossings)} unity-gain crossings", flush=True)
+    except MeasureError as error:
+        print(f"post_stability: the voltage run alone gives no figures: {error}", flush=True)
+    ratio = break_impedance_ratio(voltage_gain, current_gain)
+    crossover = np.argmin(np.abs(np.log(np.abs(loop_gain))))
+    print(f"post_stability: at {frequency[crossover]:.4g} Hz, |Tv| = {abs(voltage_gain[crossover]):.4g}, "
+          f"|Ti| = {abs(current_gain[crossover]):.4g}, |Zd/Zl| = {abs(ratio[crossover]):.4g}", flush=True)
+    return frequency, loop_gain
+
+
+def voltage_injection():
+    frequency, (v_before, v_after) = read("buffer.raw", "v(before)", "v(after)")
+    return frequency, loop_gain_voltage_injection(v_before, v_after)
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in LOOPS:
         raise Error(f"name one loop: {' or '.join(LOOPS)}")
-    file_name, first, second, loop_gain = LOOPS[sys.argv[1]]
+    frequency, loop_gain = double_injection() if sys.argv[1] == "loop" else voltage_injection()
 
-    path = run_file(file_name)
-    print(f"post_stability: reading {path}", flush=True)
-    frequency, first_values, second_values = load(path, "frequency", first, second)
-    print(f"post_stability: {len(frequency)} points from {frequency.min():g} to {frequency.max():g} Hz", flush=True)
-
-    figures, crossings = loop_figures(frequency, loop_gain(first_values, second_values))
-    print(f"post_stability: unity-gain crossings found: {len(crossings)}", flush=True)
+    # Report the phase margin first, since the gain margin can fail on its own
+    figures, crossings = loop_figures(frequency, loop_gain)
+    print(f"post_stability: unity-gain crossings found: {len(crossings)}, worst phase margin "
+          f"{figures['phase_margin_deg']:.4g} deg at {figures['crossover_hz']:.4g} Hz", flush=True)
+    figures, crossings = stability_figures(frequency, loop_gain)
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
 

@@ -14,8 +14,9 @@ import numpy as np
 import pytest
 
 from tests.cases import make_cases as cases
-from valgap.measure import (MeasureError, box_tc_ppm, loop_gain_unity_follower, loop_gain_voltage_injection,
-                            noise_rms, phase_margins, temperature_window, worst)
+from valgap.measure import (MeasureError, box_tc_ppm, break_impedance_ratio, gain_margin, loop_gain_current_injection,
+                            loop_gain_double_injection, loop_gain_unity_follower, loop_gain_voltage_injection,
+                            noise_rms, phase_margins, stability_figures, temperature_window, worst)
 from valgap.rawfile import RawFileError, find_plot, load, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +33,34 @@ def two_pole_margin(gain, pole1, pole2):
     a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2
     crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     return crossover, 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+
+
+def bisect(function, low, high):
+    """Root of a function that changes sign once between low and high Hz, found in log frequency."""
+    low, high = math.log(low), math.log(high)
+    rising = function(math.exp(high)) > 0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if (function(math.exp(middle)) > 0) == rising:
+            high = middle
+        else:
+            low = middle
+    return math.exp((low + high) / 2)
+
+
+def three_pole_figures(gain, poles):
+    """Stability figures of gain / ((1 + jf/p1)(1 + jf/p2)(1 + jf/p3)), solved from the exact expression."""
+    def magnitude(frequency):
+        return gain / math.prod(math.hypot(1, frequency / pole) for pole in poles)
+
+    def phase(frequency):
+        return -sum(math.degrees(math.atan(frequency / pole)) for pole in poles)
+
+    crossover = bisect(lambda frequency: math.log(magnitude(frequency)), 1e-3, 1e12)
+    reversal = bisect(lambda frequency: phase(frequency) + 180, 1e-3, 1e12)
+    return {"phase_margin_deg": 180 + phase(crossover), "crossover_hz": crossover,
+            "gain_margin_db": -20 * math.log10(magnitude(reversal)), "gain_margin_hz": reversal,
+            "dc_gain_db": 20 * math.log10(gain), "unity_crossings": 1}
 
 
 def slope_ppm(t_low=-20.0, t_high=85.0):
@@ -292,10 +321,6 @@ def test_worst_refuses(values, kind, message):
      {"box_ppm": slope_ppm(), "vref_cold_v": 1.2 - 47 * 50e-6, "vref_hot_v": 1.2 + 58 * 50e-6}),
     ("post_noise.py", "noise_flicker.raw", "noise.raw",
      {"vn_uvrms": 1e6 * cases.WHITE_V * math.sqrt(100e3 - 10 + 1e3 * math.log(1e4))}),
-    ("post_stability.py loop", "loop_two_pole.raw", "loop.raw",
-     dict(zip(("crossover_hz", "phase_margin_deg"), two_pole_margin(**cases.LOOP)), dc_gain_db=40)),
-    ("post_stability.py buffer", "buffer_two_pole.raw", "buffer.raw",
-     dict(zip(("crossover_hz", "phase_margin_deg"), two_pole_margin(**cases.BUFFER)), dc_gain_db=60)),
 ])
 def test_post_script(tmp_path, script, case, name, expected):
     shutil.copy(CASES / case, tmp_path / name)
@@ -309,7 +334,7 @@ def test_post_script(tmp_path, script, case, name, expected):
 @pytest.mark.parametrize("script, name", [
     ("post_temperature.py", "temperature.raw"),
     ("post_noise.py", "noise.raw"),
-    ("post_stability.py loop", "loop.raw"),
+    ("post_stability.py loop", "loop_v.raw"),
     ("post_stability.py buffer", "buffer.raw"),
 ])
 @pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw"])
@@ -324,7 +349,7 @@ def test_post_script_fails(tmp_path, script, name, case):
 @pytest.mark.parametrize("script, case, name", [
     ("post_temperature.py", "nan.raw", "temperature.raw"),
     ("post_temperature.py", "temperature_slope.raw", "noise.raw"),
-    ("post_stability.py loop", "buffer_two_pole.raw", "loop.raw"),
+    ("post_stability.py loop", "buffer_two_pole.raw", "loop_v.raw"),
     ("post_temperature.py", None, None),
     ("post_stability.py", "loop_two_pole.raw", "loop.raw"),
 ])
@@ -335,3 +360,170 @@ def test_post_script_refuses(tmp_path, script, case, name):
     code, figures = run_post(script, folder)
     assert code != 0
     assert figures == {}
+
+
+# Double injection and gain margin
+
+def test_double_injection_recovers_the_loop():
+    frequency = cases.decades(1, 1e9, 50)
+    loop_gain = cases.three_pole(frequency, **cases.BROKEN_LOOP)
+    driving, loading = cases.break_impedances(frequency)
+    ratio = np.abs(driving / loading)
+    assert ratio.min() == pytest.approx(1 / 3, rel=1e-3) and ratio.max() == pytest.approx(3, rel=1e-3)
+
+    v_before, v_after, i_driver, i_load = cases.break_readings(loop_gain, driving, loading)
+    voltage_gain = loop_gain_voltage_injection(v_before, v_after)
+    current_gain = loop_gain_current_injection(i_driver, i_load)
+    combined = loop_gain_double_injection(voltage_gain, current_gain)
+
+    # Check the voltage run alone reads over twice the loop gain at the crossover and never crosses
+    expected = three_pole_figures(**cases.BROKEN_LOOP)
+    index = np.argmin(np.abs(frequency - expected["crossover_hz"]))
+    assert abs(voltage_gain[index]) > 2 * abs(loop_gain[index])
+    with pytest.raises(MeasureError, match="no unity-gain crossing"):
+        phase_margins(frequency, voltage_gain)
+
+    # Check the combination against the loop, relative where the loop gain is above -80 dB
+    # Far below unity the subtraction in the numerator leaves only an absolute accuracy.
+    significant = np.abs(loop_gain) > 1e-4
+    assert np.max(np.abs(combined / loop_gain - 1)[significant]) < 1e-9
+    assert np.max(np.abs(combined - loop_gain)) < 1e-12
+    assert np.allclose(break_impedance_ratio(voltage_gain, current_gain), driving / loading, rtol=1e-9, atol=0)
+
+    figures, _ = stability_figures(frequency, combined)
+    reference, _ = stability_figures(frequency, loop_gain)
+    for name in ("phase_margin_deg", "gain_margin_db"):
+        assert figures[name] == pytest.approx(reference[name], abs=1e-6)
+        assert figures[name] == pytest.approx(expected[name], abs=0.01)
+    for name in ("crossover_hz", "gain_margin_hz"):
+        assert figures[name] == pytest.approx(expected[name], rel=1e-3)
+    assert figures["unity_crossings"] == 1
+
+
+def test_double_injection_ideal_breaks():
+    loop_gain = 100 / (1 + 1j * np.logspace(0, 6, 61) / 100)
+    assert np.allclose(loop_gain_double_injection(loop_gain, np.full(61, 1e15)), loop_gain, rtol=1e-12)
+    assert np.allclose(loop_gain_double_injection(np.full(61, 1e15), loop_gain), loop_gain, rtol=1e-12)
+
+
+def test_double_injection_refuses():
+    with pytest.raises(MeasureError, match="Tv \\+ Ti \\+ 2"):
+        loop_gain_double_injection(np.array([1.0, -3.0]), np.ones(2))
+    with pytest.raises(MeasureError, match="NaN"):
+        loop_gain_double_injection(np.array([1.0, np.nan]), np.ones(2))
+    with pytest.raises(MeasureError, match="load current is zero"):
+        loop_gain_current_injection(np.ones(2), np.array([1.0, 0.0]))
+
+
+@pytest.mark.parametrize("phases, best_margin, worst_crossover, reversal_fraction", [
+    ([-10, -100, -120, -150, -200], 170 - 90 * math.log(10) / math.log(20), 10 ** 2.5, 0.6),
+    ([-10, -150, -120, -100, -200], 70, 10 ** 1.5, 0.8),
+])
+def test_stability_figures_pick_the_worst_crossing(phases, best_margin, worst_crossover, reversal_fraction):
+    frequency = np.array([1.0, 10.0, 100.0, 1000.0, 1e4])
+    loop_gain = np.array([10, 0.5, 2, 0.5, 0.1]) * np.exp(1j * np.radians(phases))
+    figures, crossings = stability_figures(frequency, loop_gain)
+    margins = [crossing.margin for crossing in crossings]
+    assert len(crossings) == figures["unity_crossings"] == 3
+    assert figures["phase_margin_deg"] == pytest.approx(45) == worst(margins, "min")
+    assert worst(margins, "max") == pytest.approx(best_margin)
+    assert figures["crossover_hz"] == pytest.approx(worst_crossover)
+
+    # Take the gain margin above the last crossover, whichever crossing is worst
+    assert figures["gain_margin_hz"] == pytest.approx(10 ** (3 + reversal_fraction))
+    assert figures["gain_margin_db"] == pytest.approx(-20 * math.log10(0.5 * 0.2 ** reversal_fraction))
+
+
+def test_gain_margin_three_equal_poles():
+    gain, pole = 4.0, 1e5
+    frequency = cases.decades(1, 1e9, 50)
+    reversal = gain_margin(frequency, gain / (1 + 1j * frequency / pole) ** 3)
+    assert reversal.frequency == pytest.approx(math.sqrt(3) * pole, rel=1e-3)
+    assert reversal.margin == pytest.approx(20 * math.log10(8 / gain), abs=0.01)
+    figures = three_pole_figures(gain, (pole, pole, pole))
+    assert figures["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    crossover = math.sqrt(gain ** (2 / 3) - 1)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(crossover)))
+
+
+def test_gain_margin_without_reversal_is_the_attenuation_at_the_end():
+    frequency = cases.decades(1, 1e9, 50)
+    loop_gain = cases.two_pole(frequency, **cases.LOOP)
+    reversal = gain_margin(frequency, loop_gain)
+    assert reversal.frequency == pytest.approx(1e9)
+    assert reversal.margin == pytest.approx(-20 * math.log10(abs(loop_gain[-1])), abs=1e-9)
+
+
+def test_gain_margin_of_an_unstable_loop_is_negative():
+    gain, pole = 100.0, 1e5
+    frequency = cases.decades(1, 1e9, 50)
+    reversal = gain_margin(frequency, gain / (1 + 1j * frequency / pole) ** 3)
+    assert reversal.frequency == pytest.approx(math.sqrt(3) * pole, rel=1e-3)
+    assert reversal.margin == pytest.approx(20 * math.log10(8 / gain), abs=0.01)
+    assert reversal.margin < 0
+
+
+@pytest.mark.parametrize("stop, loop_gain, message", [
+    (2e6, lambda frequency: 30 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e6), "does not reach -180"),
+    (1.5e5, lambda frequency: 4 / (1 + 1j * frequency / 1e5) ** 3, "does not reach -180"),
+])
+def test_gain_margin_needs_the_phase_to_reach_minus_180(stop, loop_gain, message):
+    frequency = cases.decades(1, stop, 50)
+    with pytest.raises(MeasureError, match=message):
+        gain_margin(frequency, loop_gain(frequency))
+    with pytest.raises(MeasureError, match=message):
+        stability_figures(frequency, loop_gain(frequency))
+
+
+# Stability post script
+
+@pytest.mark.parametrize("script, files, expected", [
+    ("post_stability.py loop", {"loop_v_three_pole.raw": "loop_v.raw", "loop_i_three_pole.raw": "loop_i.raw"},
+     three_pole_figures(**cases.BROKEN_LOOP)),
+    ("post_stability.py buffer", {"buffer_three_pole.raw": "buffer.raw"}, three_pole_figures(**cases.BROKEN_BUFFER)),
+])
+def test_post_stability(tmp_path, script, files, expected):
+    for case, name in files.items():
+        shutil.copy(CASES / case, tmp_path / name)
+    code, figures = run_post(script, tmp_path)
+    assert code == 0
+    assert set(figures) == set(expected)
+    for figure, value in expected.items():
+        if figure.endswith("_hz"):
+            assert figures[figure] == pytest.approx(value, rel=1e-3)
+        else:
+            assert figures[figure] == pytest.approx(value, abs=0.01)
+
+
+@pytest.mark.parametrize("voltage_case, current_case", [
+    (None, "loop_i_three_pole.raw"),
+    ("loop_v_three_pole.raw", None),
+    ("garbled.raw", "loop_i_three_pole.raw"),
+    ("loop_v_three_pole.raw", "garbled.raw"),
+    ("loop_v_three_pole.raw", "truncated.raw"),
+    ("loop_v_three_pole.raw", "loop_v_three_pole.raw"),
+    ("loop_i_three_pole.raw", "loop_i_three_pole.raw"),
+    ("loop_v_three_pole.raw", "loop_i_other_points.raw"),
+])
+def test_post_stability_loop_fails(tmp_path, voltage_case, current_case):
+    for case, name in ((voltage_case, "loop_v.raw"), (current_case, "loop_i.raw")):
+        if case:
+            shutil.copy(CASES / case, tmp_path / name)
+    code, figures = run_post("post_stability.py loop", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_post_stability_buffer_fails(tmp_path):
+    shutil.copy(CASES / "buffer_two_pole.raw", tmp_path / "buffer.raw")
+    code, figures = run_post("post_stability.py buffer", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+def test_post_stability_buffer_without_reversal(tmp_path):
+    shutil.copy(CASES / "loop_two_pole.raw", tmp_path / "buffer.raw")
+    code, figures = run_post("post_stability.py buffer", tmp_path)
+    assert code == 0
+    assert figures["gain_margin_hz"] == pytest.approx(1e7)
+    assert figures["gain_margin_db"] > 0

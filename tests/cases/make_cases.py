@@ -17,10 +17,46 @@ WHITE_V = 20e-9
 FLICKER_CORNER_HZ = 1e3
 LOOP = {"gain": 100.0, "pole1": 100.0, "pole2": 1e4}
 BUFFER = {"gain": 1000.0, "pole1": 1e3, "pole2": 1e7}
+BROKEN_LOOP = {"gain": 1000.0, "poles": (1e3, 2e6, 2e7)}
+BROKEN_BUFFER = {"gain": 3000.0, "poles": (300.0, 5e6, 1e8)}
+
+# Driving and loading impedances of the loop break, Zd / Zl rising from 1/3 to 3
+DRIVING_OHM = 10e3
+DRIVING_POLE_HZ = 9e5
+LOADING_OHM = 30e3
+LOADING_POLE_HZ = 1e5
 
 
 def two_pole(frequency, gain, pole1, pole2):
     return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def three_pole(frequency, gain, poles):
+    loop_gain = np.full(np.shape(frequency), gain, complex)
+    for pole in poles:
+        loop_gain /= 1 + 1j * frequency / pole
+    return loop_gain
+
+
+def break_impedances(frequency):
+    driving = DRIVING_OHM / (1 + 1j * frequency / DRIVING_POLE_HZ)
+    loading = LOADING_OHM / (1 + 1j * frequency / LOADING_POLE_HZ)
+    return driving, loading
+
+
+def break_readings(loop_gain, driving, loading):
+    """v(before), v(after), i(vsense_amp) and i(vsense_loop) of the voltage and the current run.
+
+    The amplifier is a source of -A v(after) behind the driving impedance, and the loop behind the
+    break is the loading impedance to ground. A is chosen so that the closed loop has the loop gain
+    given. The voltage run puts 1 V in series, + at after, and the current run feeds 1 A into the node.
+    """
+    amplifier = loop_gain * (driving + loading) / loading
+    v_after = 1 / (1 + amplifier + driving / loading)
+    v_before = v_after - 1
+    node = 1 / (1 / loading + (1 + amplifier) / driving)
+    i_load = node / loading
+    return v_before, v_after, i_load - 1, i_load
 
 
 def decades(low, high, per_decade):
@@ -109,6 +145,32 @@ def main(folder):
                                    [("frequency", "frequency", frequency.astype(complex)),
                                     ("v(bufin)", "voltage", np.ones_like(open_loop)),
                                     ("v(vref)", "voltage", open_loop / (1 + open_loop))])], True)
+
+    # Make a loop broken between comparable impedances, and a buffer broken at a gate
+    frequency = decades(1, 1e9, 50)
+    loop_gain = three_pole(frequency, **BROKEN_LOOP)
+    v_before, v_after, i_driver, i_load = break_readings(loop_gain, *break_impedances(frequency))
+    write(folder, "loop_v_three_pole.raw", [("Three-pole loop, voltage run", "AC Analysis",
+                                     [("frequency", "frequency", frequency.astype(complex)),
+                                      ("v(before)", "voltage", v_before), ("v(after)", "voltage", v_after)])], True)
+    write(folder, "loop_i_three_pole.raw", [("Three-pole loop, current run", "AC Analysis",
+                                     [("frequency", "frequency", frequency.astype(complex)),
+                                      ("i(vsense_amp)", "current", i_driver),
+                                      ("i(vsense_loop)", "current", i_load)])], True)
+    loop_gain = three_pole(frequency, **BROKEN_BUFFER)
+    write(folder, "buffer_three_pole.raw", [("Three-pole buffer", "AC Analysis",
+                                     [("frequency", "frequency", frequency.astype(complex)),
+                                      ("v(before)", "voltage", -loop_gain / (1 + loop_gain)),
+                                      ("v(after)", "voltage", 1 / (1 + loop_gain))])], True)
+
+    # Make a current run on other frequency points
+    frequency = decades(1, 1e9, 40)
+    loop_gain = three_pole(frequency, **BROKEN_LOOP)
+    _, _, i_driver, i_load = break_readings(loop_gain, *break_impedances(frequency))
+    write(folder, "loop_i_other_points.raw", [("Three-pole loop, current run", "AC Analysis",
+                                        [("frequency", "frequency", frequency.astype(complex)),
+                                         ("i(vsense_amp)", "current", i_driver),
+                                         ("i(vsense_loop)", "current", i_load)])], True)
 
     # Break files in the ways a crashed or mismatched run does
     (folder / "truncated.raw").write_bytes(parabola_data[:len(parabola_data) - 100])
