@@ -30,9 +30,10 @@ netlists:
 	$(PYTHON) scripts/synth_control.py
 	$(PYTHON) scripts/make_probed_top.py
 
-# Redraw the datasheet plots from the last signoff run
-plots: setup
+# Redraw the datasheet plots from the last signoff run, and the picture of the drawn core
+plots: setup layout
 	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_core_layout.py build/valgap_core.gds doc/plots/core_layout.png
 
 # Run the trim extremes of the temperature and rejection benches, outside CI
 sweeps:

@@ -12,6 +12,11 @@ vddd vddd 0 {vddd}
 ven en_drive 0 pwl(0 {vddd} 1u {vddd} 1.001u 0 21u 0 21.001u {vddd})
 vlift lift 0 0
 
+* Tighten the time-step control
+* With the default one of 30 mismatch samples at fast_hot stopped with a time step too small
+* when EN fell, in the trim gate filter.
+.options trtol=1
+
 * Temperature as a node voltage, for the saturation voltages below
 btemp tsense 0 v=temper
 

@@ -14,10 +14,10 @@ vddd vddd 0 pwl(0 0 1u 0 1001u {vddd})
 ven en_drive 0 pwl(0 0 1u 0 1001u {vddd} 1091u {vddd} 1091.001u 0 1151u 0 1151.001u {vddd})
 vlift lift 0 0
 
-* Tighten the absolute tolerances
+* Tighten the tolerances
 * With the defaults ngspice stopped at fast_hot with a time step too small 2 us after PD
-* released at VDDA near 1.32 V on the extracted core.
-.options abstol=1e-11 vntol=1e-5
+* released at VDDA near 1.32 V, where the mirror has no headroom and D1 falls through C1.
+.options abstol=1e-11 vntol=1e-5 trtol=1
 
 .control
 set num_threads=1

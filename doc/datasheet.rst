@@ -52,7 +52,7 @@ Operation
 ---------
 
 While EN is 1 the control logic passes the trim code to the five switches of R2, and VREF
-rises by about 2.5 mV for each code step at typical (``trim`` bench). While EN is 0, or while VDDD is absent, power-down
+rises by about 3.4 mV for each code step at typical (``trim`` bench). While EN is 0, or while VDDD is absent, power-down
 is asserted: every branch is off, VREF is pulled to VSS, IPTAT is off and the IBIAS current is
 returned to VSS. VDDA may rise before or after VDDD. After VDDA ramps up with EN high, VREF is
 within 1% of its final value 50 us after the ramp ends. Most of that time is the settling of
@@ -71,90 +71,107 @@ Characteristics
      - Limit
      - Bench
    * - VREF at code 16 (V)
-     - 1.1990
-     - 1.2044
-     - 1.1918
+     - 1.2008
+     - 1.2061
+     - 1.1946
      - 1.17 to 1.23
      - function
    * - box TC, -20 to 85 C (ppm/C)
-     - 9.8
-     - 15.5
-     - 24.7
+     - 7.9
+     - 17.7
+     - 18.7
      - 50 max
      - temperature
    * - VREF mismatch, one sigma (mV)
-     - 9.10
+     - 7.98
      -
      -
      - 10 max
      - dc, 30 samples
    * - output noise, 10 Hz to 100 kHz (uVrms)
-     - 57.4
-     - 49.8
-     - 67.3
+     - 39.8
+     - 32.4
+     - 51.5
      - 80 max at typical
      - noise
    * - DC supply rejection (dB)
-     - 75.3
-     - 74.7
-     - 85.7
+     - 82.8
+     - 84.3
+     - 80.3
      - 50 min
      - supply_rejection
    * - supply rejection at 100 kHz (dB)
-     - 42.4
-     - 45.7
-     - 38.7
+     - 45.6
+     - 47.5
+     - 44.5
      - 30 min (stretch)
      - supply_rejection
+   * - supply rejection at 100 kHz, code 31 (dB)
+     - 46.5
+     - 48.2
+     - 46.5
+     - 30 min
+     - supply_rejection
    * - supply current (uA)
-     - 62.0
-     - 58.5
-     - 66.9
+     - 64.6
+     - 59.4
+     - 71.7
      - 100 max at typical
      - function
    * - IPTAT into 0 to 1.5 V (uA)
-     - 5.03
-     - 4.10
-     - 6.37
+     - 4.98
+     - 3.97
+     - 6.39
      - 3.5 to 7.0
      - function
    * - trim span, codes 0 to 31 (mV)
-     - 77.1
-     - 64.6
-     - 90.4
+     - 106.5
+     - 89.3
+     - 127.9
      - 60 min
      - trim
    * - settling 50 us after a 10 us ramp (%)
-     - 0.003
-     - 0.125
-     - 0.000
+     - 0.021
+     - 0.084
+     - 0.009
      - 1 max
      - startup
    * - largest npn13G2 Vce, any state (V)
-     - 0.899
-     - 0.992
-     - 0.754
+     - 0.861
+     - 0.948
+     - 0.750
      - 1.2 max
      - startup
    * - error loop phase margin (deg)
-     - 71.2
-     - 63.7
-     - 79.5
+     - 59.7
+     - 62.7
+     - 55.9
      - 45 min
      - loop_stability
+   * - error loop gain margin (dB)
+     - 14.0
+     - 14.9
+     - 12.7
+     - 10 min
+     - loop_stability
    * - buffer phase margin with 20 pF (deg)
-     - 65.8
-     - 68.7
-     - 58.7
+     - 78.7
+     - 80.3
+     - 72.3
      - 45 min
      - buffer_stability
+   * - buffer gain margin with 20 pF (dB)
+     - 39.9
+     - 31.7
+     - 29.3
+     - 10 min
+     - buffer_stability
 
-Every figure is from the schematic at code 16, from the named bench of the signoff
-configuration in the CI run of ``signoff run signoff/valgap.toml``. The noise figures at
-slow_cold and fast_hot are single runs of the same bench outside CI (``signoff sim
-signoff/valgap.toml noise --corner slow_cold``, and likewise fast_hot), and the mismatch row
-is the 30-sample run at typical. The largest Vce is taken over the 10 us ramp up, the EN
-toggle and the ramp down. Corners are typical (tt, 3.3 V, 27 C),
+Every figure is at code 16 unless it says otherwise, with the core simulated from its
+extracted layout, from the named bench of ``signoff run signoff/valgap.toml``. The noise
+figures at slow_cold and fast_hot are runs of the same bench outside the row, which holds at
+typical, and the mismatch row is the 30-sample run at typical. The largest Vce is taken over
+the 10 us ramp up, the EN toggle and the ramp down. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -20 C, passives and npn13G2 worst case) and fast_hot (ff, 3.6 V,
 85 C, best case).
 
@@ -163,18 +180,25 @@ Main curves
 
 .. figure:: plots/vref_temperature.png
 
-   VREF over temperature at code 16, from the ``temperature`` bench on the schematic, at
-   typical, slow_cold and fast_hot.
+   VREF over temperature at code 16, from the ``temperature`` bench with the extracted core,
+   at typical, slow_cold and fast_hot.
 
 .. figure:: plots/noise_density.png
 
-   Noise density of VREF, from the ``noise`` bench on the schematic at typical. The shaded
-   band is the 10 Hz to 100 kHz window of the noise row.
+   Noise density of VREF, from the ``noise`` bench with the extracted core at typical. The
+   shaded band is the 10 Hz to 100 kHz window of the noise row.
 
 .. figure:: plots/startup.png
 
    VREF through a 10 us VDDA ramp, an EN toggle and a 10 us ramp down, from the ``startup``
-   bench on the schematic at the three corners.
+   bench with the extracted core at the three corners.
+
+.. figure:: plots/core_layout.png
+
+   The drawn core, 311.6 by 171.6 um, from ``build/valgap_core.gds`` as ``make layout``
+   draws it: the npn13G2 array (left), the R1, R2 and trim row with the trim switches below
+   it, the R4, R5 and RDP row (right of centre), the capacitors, and the mirror, cascodes
+   and input pair (right).
 
 Changes from the bipolar original
 ---------------------------------
@@ -183,11 +207,12 @@ The Brokaw cell was a bipolar circuit with PNP loads and an amplifier that worke
 collector voltages. Valgap keeps its core equation and changes the rest, for these reasons.
 
 - The collector loads are a PMOS mirror, because the process has no useful PNP. NMOS
-  cascodes with a fixed gate bias sit between the mirror and the collectors, so the
-  collectors stay near 0.9 V at any supply. An npn13G2 breaks down near 1.6 V
-  collector-emitter, and in the start-up benches none sees more than 1.0 V at any corner.
-- The amplifier senses the cascodes' sources (C1 and C2) instead of the collectors, since the
-  mirror's output is a high-impedance node.
+  cascodes sit between the mirror and the collectors. Their gate comes from a replica that
+  stands on VBG, so the collectors sit 0.1 to 0.2 V above the bases at any supply and follow
+  them from 0 V during a start. An npn13G2 breaks down near 1.6 V collector-emitter, and in
+  the start-up benches none sees more than 0.96 V at any corner.
+- The amplifier senses the mirror's two drains, D1 against PG, with an NMOS pair, and a
+  540 kOhm resistor between them bounds the gain of the D1 node.
 - The kit's npn13G2 has its zero-TC base voltage near 1.04 V rather than 1.2 V, because of
   its emission coefficient's temperature term. The amplifier therefore drives a divider R4
   over R5, whose tap is the common base, and VBG is 1.2 V.
@@ -195,15 +220,17 @@ collector voltages. Valgap keeps its core equation and changes the rest, for the
   of saturation current whatever its size.
 - The reference passes through an rhigh and cap_cmim low-pass filter of 5.2 us before a
   unity-gain buffer, because output noise is the macro's main figure.
-- A start-up senses the core current and pulls the amplifier's first stage until the core
-  conducts, and it holds the cascode gates at a replica level meanwhile.
-- R2 carries five binary trim segments shorted by wide NMOS switches.
-- Every npn13G2 unit runs with the kit's self-heating switched off (``selft=0``). At under
-  0.5 uW a unit it warms by under 10 mK, and with it on ngspice stalls at zero current.
+- A start-up senses the core current and pulls the amplifier until the core conducts.
+- R2 carries five binary trim segments shorted by wide NMOS switches, whose gates run from a
+  filtered copy of VDDA.
+- Every npn13G2 unit of the schematic runs with the kit's self-heating switched off
+  (``selft=0``). At under 1 uW a unit it warms by under 20 mK, and with it on ngspice stalls
+  at zero current. The extracted core keeps the kit's default, and its figures agree.
 
 Limitations
 -----------
 
-The figures come from the schematic. The core is not drawn yet, so no figure comes from an
-extracted layout. The Python model, the Icarus bench of the control logic and its OpenROAD
-flow are not built yet. The open items are listed in ``signoff/pending``.
+The core is drawn and its figures come from its extracted layout (capacitance only, no wire
+resistance). The other blocks are simulated from their schematics with estimated wire loads.
+The Python model, the Icarus bench of the control logic and its OpenROAD flow are not built
+yet. The open items are listed in ``signoff/pending``.

@@ -2,16 +2,38 @@ Design notes
 ============
 
 These notes keep the one-off runs that the review table points to, and every design failure
-met while the first transistor cut was brought up, with its cause and its fix. Figures come
-from the schematic (kit models, junction areas on every MOS, estimated wire loads) unless a
-line says otherwise.
+met while the core was brought up, with its cause and its fix. The core is simulated from its
+extracted layout in every run of ``signoff/valgap.toml``. A figure marked "schematic" comes
+from a run with ``--schematic``, and a figure from a scratch copy of a block says so.
+
+Revised core
+------------
+
+The amplifier's NMOS input pair sits in the core and senses D1 (gate of ``xmi2``) against PG
+(gate of ``xmi1``). RDP, 21 rppd units of 1 by 100 um (540 kOhm), joins D1 to PG. The diode
+side takes half of any current imbalance, so D1 - PG is RDP (I2 - I1) / 2 and the D1 stage
+has a gain near 4 from VBG. The PMOS mirror is 24u/14u, 336 um2 a device at an overdrive
+near 0.55 V, so its gm/I is low for matching and flicker. Each branch carries about 8 uA at
+typical.
+
+VCASN comes from a cascode replica (1u/6u at 1 uA) that stands on VBG. The core cascodes are
+eight times wider at eight times the current, so the collectors sit at VBG, 0.11 to 0.19 V
+above VB, and they follow VB up from 0 V during a start. No level that copies VB's nominal
+value is left in the start-up. In power-down, NMOS pulls gated by PD hold C1 and C2 at VSS,
+a PMOS gated by PDB turns the mirror off, and VCASN falls through a weak 0.5u/20u pull over
+about a microsecond.
+
+R1, R2 and the trim segments use rppd units of 3 um width. R2 is two 3u/35u units (3.04 kOhm
+each), R1 is eight, and the trim is 31 units of 3u/8.8u (780 ohm) in binary parallel groups,
+so one code step is about 49 ohm. R4, R5 and RDP use 1 um units. One width for all of them
+would make RDP several millimetres long at 3 um, or leave R1 and R2 with a tenth of the area
+at 1 um, so the core has two resistor arrays of one width each.
 
 Operating point
 ---------------
 
 The table holds the operating point at code 16 from the ``.op`` of the ``dc`` bench (whole
-macro with the harness loads), run with ``signoff sim signoff/valgap.toml dc --corner``
-at each locked corner.
+macro with the harness loads, extracted core), from ``signoff run signoff/valgap.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -21,143 +43,121 @@ at each locked corner.
      - slow_cold
      - fast_hot
    * - VREF (V)
-     - 1.1990
-     - 1.2044
-     - 1.1918
+     - 1.2008
+     - 1.2061
+     - 1.1946
    * - VB (V)
      - 1.0399
-     - 1.0446
-     - 1.0338
+     - 1.0444
+     - 1.0345
    * - PG (V)
-     - 2.207
-     - 1.876
-     - 2.526
-   * - D1 (V)
-     - 1.965
-     - 1.735
-     - 2.132
+     - 2.0202
+     - 1.7237
+     - 2.2922
+   * - D1 - PG (mV)
+     - 0.006
+     - 0.047
+     - -0.059
    * - C2 (V)
-     - 0.888
-     - 0.988
-     - 0.765
+     - 1.1960
+     - 1.2315
+     - 1.1465
    * - VCASN (V)
-     - 2.127
-     - 2.280
-     - 1.960
+     - 2.4652
+     - 2.5410
+     - 2.3843
    * - PCAS (V)
      - 0.829
      - 0.353
      - 1.329
+   * - Vcb of Q1 and Q2 (V)
+     - 0.156
+     - 0.187
+     - 0.112
+   * - least saturation margin (mV)
+     - 497
+     - 206
+     - 759
 
-Offset gain of the error loop
------------------------------
+The saturation margin is the least Vds less saturation voltage of the two mirror devices and
+the two cascodes. signoff renumbers devices, so the ``dc`` bench takes it from node voltages
+and from saturation voltages that the ``saturation`` bench read at each corner on the
+schematic (``signoff sim signoff/valgap.toml saturation --schematic --corner ...``): 0.410,
+0.342 and 0.504 V for the mirror and 0.327, 0.286 and 0.387 V for the cascodes at typical,
+slow_cold and fast_hot. The ``saturation`` bench has no row and CI does not run it. Over the
+30 mismatch samples at typical, D1 - PG lies from -6.3 to 9.0 mV and the least margin is
+466 mV.
 
-A 0 V source was placed in series with the gate of the amplifier's C1-side input device in a
-scratch copy of ``valgap_core`` at typical, and the whole macro was solved by ``.op`` with
-the source at 0, plus and minus 0.5 mV and plus and minus 2 mV (reltol 1e-7). ngspice's
-``.tf`` stopped with a segmentation fault on this netlist, so the gain is taken from these
-operating points.
+Zero-TC point
+-------------
 
-.. list-table::
-   :header-rows: 1
+The collector level and the mirror moved VB's zero-TC value, and VREF first rose by 6 mV from
+-20 to 85 C (box TC 47 ppm/C at typical). The PTAT share was too large by about 3.6%, so the
+trim unit went from 3u/5.8u to 3u/8.8u, which raises R2 at code 16 by 3.6%. The
+``temperature`` bench then gave 7.9 ppm/C at typical, 17.7 at slow_cold and 18.7 at fast_hot
+(extracted core), with VREF peaking near 20 C at typical.
 
-   * - Offset at the input
-     - VBG change
-     - Gain
-   * - +0.5 mV
-     - -0.29 mV
-     - 0.58
-   * - -0.5 mV
-     - +0.38 mV
-     - 0.76
-   * - +2 mV
-     - -0.77 mV
-     - 0.38
-   * - -2 mV
-     - +2.45 mV
-     - 1.22
+Error loop
+----------
 
-The gain is well under the 3.1 that the plan assumed, and it is not linear even at 0.5 mV.
-The current imbalance that an offset asks for is absorbed at D1, the high-impedance node
-between the mirror and the cascode, and D1 soon moves far enough to take the mirror or the
-cascode out of saturation. The mismatch run of the ``dc`` bench (row ``vref_sigma``)
-therefore carries the amplifier's and the cascodes' share directly, and the offset budget is
-judged by that row rather than by this gain.
+The error loop is measured at VBG from two AC runs of one deck (``loop_stability``). The
+first injects a voltage in series, the second a current into the break node between two 0 V
+sources, and ``valgap/measure.py`` combines them as T = (Tv Ti - 1) / (Tv + Ti + 2). At the
+first revised cut, the ratio of the impedance driving the break to the one loading it was 87
+at 1 Hz, 1.04 at 100 kHz and 3.1 near 6 MHz, so neither injection alone was right anywhere
+near the crossover. The buffer is broken at its feedback gate (the FB port of
+``valgap_buffer``), where a voltage injection alone is valid.
 
-Trim switch on-resistance
--------------------------
-
-The voltage across the closed trim switches was read from ``.op`` of the whole macro, in a
-scratch deck with the harness loads run once at each corner, and compared with the drop
-across R2. The ohm figures scale the share by the typical rppd unit of
-2639 ohm.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code 16 (SW4 closed)
-     - Code 31 (all closed)
-   * - typical, 3.3 V
-     - 0.038% (4.3 ohm)
-     - 0.201% (21.2 ohm)
-   * - slow_cold, 3.0 V
-     - 0.033%
-     - 0.174%
-   * - fast_hot, 3.6 V
-     - 0.045%
-     - 0.238%
-
-The plan's bound of 0.2% of R2 at slow_cold and 3.0 V holds at code 31. At typical and at
-fast_hot, code 31 lies slightly above it, because the switches lose mobility when hot and
-the rppd best case shortens R2. At code 16, the code that the TC and rejection rows are
-judged at, the share is under 0.05% at every corner.
-
-The ``temperature`` and ``supply_rejection`` benches were then run once at code 31 (``make
-sweeps``, which calls ``signoff sim`` with ``--at code=31``). Code 16 figures are from the
-CI configuration.
+The crossover is set by the D1 stage's gain (about 4), the pair's gm (about 2 uS at 0.5 uA,
+3u/60u) and the Miller capacitor (6.9 pF). A 77 kOhm nulling resistor puts a left-half-plane
+zero near 340 kHz, which lifts the gain margin past the poles of the D1 stage. The capacitors
+from PG (1.5 pF) and D1 (1 pF) to VSS are counted in the D1 stage.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (extracted core)
      - typical
      - slow_cold
      - fast_hot
-   * - box TC at code 31 (ppm/C)
-     - 99.4
-     - 121.5
-     - 75.9
-   * - DC rejection at code 31 (dB)
-     - 98.7
-     - 92.4
-     - 63.8
-   * - rejection at 100 kHz, code 31 (dB)
-     - 28.3
-     - 31.5
-     - 25.2
-   * - rejection at 100 kHz, code 16 (dB)
-     - 42.4
-     - 45.7
-     - 38.7
+   * - error loop phase margin (deg)
+     - 59.7
+     - 62.7
+     - 55.9
+   * - error loop gain margin (dB)
+     - 14.0
+     - 14.9
+     - 12.7
+   * - error loop crossover (kHz)
+     - 147
+     - 149
+     - 137
+   * - buffer phase margin (deg)
+     - 78.7
+     - 80.3
+     - 72.3
+   * - buffer gain margin (dB)
+     - 39.9
+     - 31.7
+     - 29.3
+   * - buffer crossover (MHz)
+     - 1.92
+     - 2.43
+     - 1.54
 
-The box TC at code 31 is the tilt that a PTAT trim gives by design. Code 31 puts VREF about
-40 mV above its zero-TC value, which is worth about 110 ppm/C, so the switches' share cannot
-be read from these runs. The rejection at 100 kHz falls by about 14 dB at code 31. Every
-closed switch has its gate at VDDA through its level shifter, so the gate capacitance of the
-five 360 um switches couples VDDA into R2. The stretch row psrr_100k (30 dB) is met at code
-16 but not at code 31 on typical and fast_hot. Gates fed from a quiet rail would remove the
-path, and that change is listed as an open item.
+At fast_hot the buffer's phase never reaches -180 degrees below 1 GHz, and its gain margin
+figure is the attenuation at 1 GHz. ``valgap/measure.py`` reports that figure only when the
+sweep ends at least two decades above the crossover, and it fails otherwise.
 
 Corner crossings
 ----------------
 
-The whole-macro benches that exercise each block were run once outside CI at the crossings
-of the specification's ranges: slow_cold at 3.6 V and fast_hot at 3.0 V (``signoff sim``
-with ``--at vdd``), and the transistor corners against the opposite passive corners (ss with
-res and cap bcs, ff with res and cap wcs, each with its own hbt corner and temperature, from
-the ``.lib`` lines of a copied deck). No bench stopped and no row was missed, except
-iptat_typical, which holds at typical only.
+``loop_stability``, ``buffer_stability`` and ``startup`` were run once outside CI at the
+crossings of the specification's ranges: slow_cold at 3.6 V and fast_hot at 3.0 V
+(``signoff sim`` with ``--at vdd``), and the transistor corners against the opposite passive
+corners (ss with res and cap bcs, ff with res and cap wcs, each with its own hbt corner and
+temperature, from the ``.lib`` lines of copied decks). These runs used the schematic of the
+core, before its layout existed. No run stopped and no row was missed.
 
 .. list-table::
    :header-rows: 1
@@ -167,149 +167,278 @@ iptat_typical, which holds at typical only.
      - fast_hot, 3.0 V
      - ss, res and cap bcs
      - ff, res and cap wcs
-   * - VREF (V)
-     - 1.2044
-     - 1.1919
-     - 1.2090
-     - 1.1856
-   * - IPTAT (uA)
-     - 4.10
-     - 6.37
-     - 4.84
-     - 5.32
-   * - supply current (uA)
-     - 59.1
-     - 66.3
-     - 60.8
-     - 63.6
-   * - settle after the 10 us ramp (%)
-     - 0.126
-     - 0.0001
-     - 0.0001
-     - 0.012
-   * - largest Vce (V)
-     - 1.020
-     - 0.741
-     - 1.005
-     - 0.728
    * - error loop phase margin (deg)
-     - 76.4
-     - 63.0
-     - 54.0
-     - 77.5
+     - 65.1
+     - 57.5
+     - 57.7
+     - 64.7
+   * - error loop gain margin (dB)
+     - 15.2
+     - 13.1
+     - 13.0
+     - 15.2
+   * - error loop crossover (kHz)
+     - 158
+     - 136
+     - 160
+     - 135
    * - buffer phase margin (deg)
-     - 68.2
-     - 58.7
-     - 57.6
-     - 72.2
+     - 80.2
+     - 72.1
+     - 73.6
+     - 82.8
+   * - buffer gain margin (dB)
+     - 31.3
+     - 29.4
+     - 39.6
+     - 43.2
+   * - buffer crossover (MHz)
+     - 2.47
+     - 1.52
+     - 2.12
+     - 1.66
+   * - VREF after the 10 us ramp (V)
+     - 1.2064
+     - 1.1945
+     - 1.2110
+     - 1.1878
+   * - settle after the 10 us ramp (%)
+     - 0.056
+     - 0.007
+     - 0.012
+     - 0.021
+   * - largest Vce (V)
+     - 0.952
+     - 0.757
+     - 0.963
+     - 0.734
+   * - lowest collector voltage (V)
+     - -0.150
+     - -0.149
+     - -0.147
+     - -0.144
 
-The largest Vce passes the 1.0 V design target by 20 mV at slow_cold and 3.6 V, and stays
-under the 1.2 V limit. The noise bench, whose row holds at typical only, was also run at the
-other two corners: 49.8 uVrms at slow_cold and 67.3 uVrms at fast_hot.
+Noise
+-----
+
+The ``noise`` bench gives 39.8 uVrms at typical on the extracted core (39.4 on the
+schematic), against 80 uVrms and the 40 uVrms goal of the stretch row. At slow_cold and
+fast_hot it gives 32.4 and 51.5 uVrms, where the locked row does not apply.
+
+ngspice's per-source summary does not add up for the kit's OSDI devices, so the sources were
+ranked by variants. Each variant quadruples the area of one group at the same W/L, which
+quarters its flicker power and leaves its thermal noise as it was, and ``noise`` was run at
+typical on the schematic (``--schematic``) from scratch copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Noise (uVrms)
+     - Flicker of the group
+   * - design as drawn
+     - 39.44
+     -
+   * - PMOS mirror 48u/28u
+     - 38.85
+     - 7.9 uVrms
+   * - amplifier loads and turn-down mirrors 4u/20u
+     - 38.76
+     - 8.4 uVrms
+   * - R1, R2 and trim units 6 um wide
+     - 39.38
+     - 2.5 uVrms
+   * - R4, R5 and RDP units 2 um wide
+     - 39.46
+     - none found
+   * - amplifier input pair 6u/120u
+     - 41.27
+     - not separable
+
+The flicker column is the power that the variant removed, scaled by 4/3. The rest, about
+37.6 uVrms, is white: the core's own (R2's thermal noise times the PTAT gain and the
+collector shot noise, falling as the square root of the branch current), the buffer's pair
+(about 9 uVrms in a testbench of the buffer alone) and the amplifier referred through the D1
+stage. A larger input pair raised the figure, because its gate capacitance on D1 and PG
+lowers the D1 stage's poles and the loop then shapes the noise near its crossover. The
+first cut's 1 by 10 um rppd units had set its noise at 57.4 uVrms.
+
+Three steps brought the figure under 40 uVrms: the mirror from 20u/12u to 24u/14u (40.1 to
+39.6), RDP from 19 to 21 units (40.1 to 39.1 at the same time as a larger Miller capacitor
+took back 0.3), and first-stage loads of 2u/10u rather than 2u/4u (47.5 to 40.8 at the time).
+
+Supply rejection
+----------------
+
+With the NMOS input pair, the amplifier's loads are PMOS. The first revised amplifier drove
+a PMOS second stage from those loads with its Miller capacitor to VBG, and above the
+crossover the capacitor tied VBG to the gate node, which follows VDDA. The rejection at
+100 kHz fell to 19.5 dB at typical. Both load currents are now turned down to VSS through
+PMOS copies and an NMOS mirror, and the second stage is an NMOS with a PMOS source, so the
+Miller capacitor is referred to VSS (45.6 dB at typical with the extracted core).
+
+A VDDA step moves the mirror's gates and both drains, and D1 - PG stays at zero only if D1
+and PG carry alike capacitance to VSS. With 1.5 pF on PG and 0.45 pF on D1 the rejection at
+100 kHz was 39.4 dB, with 1.5 pF on both 51.8 dB but a phase margin of 54.7 degrees at
+fast_hot, and with 1 pF on D1 46.2 dB and 58.1 degrees (schematic, scratch copies). The
+design uses 1 pF.
+
+The trim switches' gates were at VDDA through their level shifters, so the gate capacitance of
+the closed 360 um switches coupled VDDA into R2. The output stages of the five trim shifters
+now run from VDDO, a copy of VDDA filtered by ``valgap_gate_filter`` (six rhigh units of
+324 kOhm and a 10 pF cap_cmim, 8 kHz). A code change sags VDDO by about a fifth for a few tens
+of microseconds, which a static trim does not notice. The ``supply_rejection`` bench at code
+31 (row ``psrr_100k_code31``, extracted core) gives 46.5 dB at typical, 48.2 dB at slow_cold
+and 46.5 dB at fast_hot, within 1 dB of code 16. The DC rejection at code 31 is 67.2, 68.3
+and 64.9 dB, because the switches' on-resistance still follows VDDO at DC.
+
+VREF mismatch
+-------------
+
+The ``dc`` bench gives a sigma of 7.98 mV over its 30 samples at typical on the extracted
+core (row ``vref_sigma``), and 7.51 mV on the schematic. The npn13G2 floor for 144 units is
+about 6.6 mV. The extracted netlist lists its devices in another order and holds the 52
+dummies of the array, so the same seeds draw other samples than on the schematic. The same 30
+samples were run once at the other corners on the extracted core (``signoff sim
+signoff/valgap.toml dc --corner slow_cold,fast_hot``): 6.78 mV at slow_cold and 9.50 mV at
+fast_hot. The row holds at typical only, and the fast_hot figure leaves little margin there.
 
 Start-up over mismatch
 ----------------------
 
 The ``startup`` bench was run once outside CI over 30 fixed-seed mismatch samples at typical
-(``signoff sim signoff/valgap.toml startup --corner typical --samples 30``). Every sample
-started from the 10 us ramp and after the EN toggle. VREF just before EN fell lay from
-1.1804 to 1.2226 V, the settle figure was at most 0.032%, and the largest collector-emitter
-voltage was 0.912 V. The samples cover both signs of amplifier offset.
+on the schematic (``signoff sim signoff/valgap.toml startup --corner typical --samples 30``).
+Every sample started from the 10 us ramp and after the EN toggle. VREF just before EN fell lay
+from 1.1873 to 1.2142 V (sigma 7.5 mV), the settle figure was at most 0.022%, the largest
+collector-emitter voltage was 0.874 V and the lowest collector voltage was -0.173 V.
 
-VREF mismatch
--------------
+Drawn core
+----------
 
-The ``dc`` bench gives a sigma of 9.10 mV over its 30 samples at typical, against 10 mV. The
-npn13G2 saturation currents alone account for about 6.6 mV: with 10% sigma on each unit,
-16 and 128 units, a PTAT gain of 7.4 and the divider's 1.153, the error of VBG is
-1.153 VT (7.4 d1 - 8.4 d2), where d1 and d2 are the relative errors of the two groups. Three
-scratch variants were run over the same 30 samples to find the rest: cascodes of 8u/12u gave
-8.78 mV, the amplifier pair at 32u/8u on top of that 8.78 mV, and R1 and R2 units of 2u/20u
-on top of both 8.87 mV. None of them moved the figure by more than the spread between such
-runs, so the remaining 5 to 6 mV is not yet traced to a device group, and the margin to the
-limit stays small.
+``scripts/draw_core.py`` draws ``valgap_core`` from the kit's device cells into
+``build/valgap_core.gds`` (``make layout``). The bipolar array is 14 by 14 of the kit's fixed
+npn13G2 cell, abutted, with Q2 as the central 4 by 4 and a ring of 52 dummies with every
+terminal on VSS. R1, R2 and the trim units form one row of 3 um units with R2 in the centre,
+and R4, R5 and RDP one row of 1 um units with R4 in the centre and R5 spread through it, each
+row with dummies at its ends. The mirror and the input pair are each stacked in ABBA order.
+Metal4 tracks in a channel between the two rows carry the nets, fed by Metal3 straps. The core
+is 311.6 by 171.6 um (53,478 um2).
 
-The same 30 samples were also run at the other corners (``signoff sim signoff/valgap.toml dc
---corner slow_cold``, and likewise fast_hot). They give 8.10 mV at slow_cold and 10.20 mV at
-fast_hot. The row holds at typical only, but the fast_hot figure shows that the thin margin
-at typical is real.
+``signoff run signoff/valgap_core.toml`` passes: no DRC error in the kit's deck, an LVS match,
+2.22 pF of extracted wiring capacitance, and ``core_vref`` met on the extracted core at
+1.2008 V (typical), 1.2061 V (slow_cold) and 1.1946 V (fast_hot). ``make layout`` also runs
+``scripts/check_layout_rules.py`` on the GDS, the project's own check of LU.b and the
+wide-metal spacing rules, which finds no violation. Each npn13G2 cell carries its own
+substrate ring, which counts as a tie for LU.b, so the array passes LU.b unit by unit.
 
-Noise
------
+Magic's netlist writes each npn13G2 without the schematic's ``selft=0``, so the extracted
+core runs with the kit's default self-heating. The rows hold with it. To check that the
+dropped parameter does not move the figures, the ``startup_slow`` deck at typical was run by
+hand on the extracted netlist with ``selft=0`` added to its 196 npn13G2 lines. It gave VREF
+1.2009 V against 1.2008 V, and the same largest Vce of 0.861 V.
 
-The ``noise`` bench gives 57.4 uVrms at typical against 80 uVrms. The density falls as 1/f
-from 5 uV/rtHz at 10 Hz to about 200 nV/rtHz at 10 kHz, so flicker noise sets the figure.
-One scratch ``.noise`` run with a summary for every noise source ranked R2 and R1 (rppd,
-which the kit models with flicker noise) first, then the PMOS mirror, then the filter's
-rhigh segments. Its per-source figures were not reconciled with the total, so the ranking
-only guides the next noise work (wider R1 and R2 units and a larger mirror). The run also
-shows that the poly resistors make noise in ``.noise``.
-
-Array dummies
--------------
-
-The plan places dummies around the 12 by 12 npn13G2 array. They carry no current, so the
-schematic leaves them out, and they come with the drawn core.
+Not checked on the drawn core: metal density and fill, antenna rules and wire resistance
+(capacitance only). Q2 is one 4 by 4 block at the centre rather than spread through Q1, and
+the mirror and the pair have no MOS dummies.
 
 Design failures
 ---------------
 
-Floating collectors in power-down
-   With PD asserted the cascodes and their bleeds are off, so C1 and C2 have no DC path. The
-   input pair's gate capacitance to its well lifts them as VDDA moves, and Q2 reached
-   1.198 V collector-emitter in the ``startup`` bench at typical. A small PMOS from each
-   collector to VSS with its gate on VCASN now clamps the collectors near one threshold while
-   VCASN is low. In operation its gate sits 1.2 V above its source, so it is off. The same
-   run then gave 0.899 V.
+D1 without a defined level
+   The first cut's amplifier sensed C1 and C2, so D1 floated between two balance conditions,
+   from 1.19 to 3.02 V over the 30 samples. The amplifier now senses D1 against PG and RDP
+   bounds the D1 stage. The ``dc`` rows on D1 - PG and on the saturation margin hold it.
+
+Collectors below their bases
+   The first cut's VCASN copied VB's nominal level, so the collectors sat 0.06 to 0.27 V below
+   the bases. The replica now stands on VBG (``core_vcb_q1`` and ``core_vcb_q2``).
+
+Error loop unstable at the first revised cut
+   The first revised amplifier had a 75 fF Miller capacitor, from a hand estimate with a
+   slip of three orders of magnitude in the capacitance. The loop crossed over at 6.4 MHz
+   with its phase past -180 degrees, and VBG oscillated between 0.33 and 3.1 V. The unity
+   gain frequency is the D1 stage's gain times the pair's gm over 2 pi times the Miller
+   capacitor, so the input pair now runs at 0.5 uA with a W/L of 0.05 (gm near 2 uS) and the
+   capacitor is 6.9 pF.
+
+Rejection lost through the Miller capacitor
+   See supply rejection above. A PMOS second stage driven from PMOS loads tied VBG to VDDA
+   above the crossover. The loads are now turned down to VSS.
+
+Collectors below VSS at a supply edge
+   With EN high, a 10 us ramp of VDDA down to 0 V dragged PG through the mirror's gate
+   capacitance, and the cascodes pulled the collectors to -0.26 V at slow_cold. EN falling
+   also kicked C2 to -0.19 V through the cascodes' gates, while a strong pull dropped VCASN in
+   3 ns. The 1.5 pF and 1 pF capacitors on PG and D1 and a weak VCASN pull hold the lowest
+   collector voltage at -0.17 V (rows ``startup_collector_min`` and
+   ``slow_start_collector_min``).
+
+Solver stop on the 1 ms ramp
+   ``startup_slow`` stopped with a time step too small twice: at fast_hot, 2 us after PD
+   released at VDDA near 1.32 V, and on the extracted core at typical, at EN rising. The EN
+   source had edges of zero duration, and the deck now gives it 1 ns edges like ``startup``.
+   At 1.32 V the mirror has no headroom, and D1 falls through C1 as the core tries to start.
+   The fast_hot stop came back on the extracted core with ``selft=0`` restored by hand and
+   with a smaller maximum step. Tighter absolute tolerances (abstol 1e-11, vntol 1e-5) cleared
+   it on the extracted core but not on the schematic, and a tighter truncation-error control
+   (trtol 1) cleared both, so the deck sets all three. Looser tolerances (reltol 1e-3) also
+   passed on the extracted core, and were not taken.
+
+Solver stop in a mismatch sample
+   One of the 30 ``dc`` samples at fast_hot on the schematic stopped with a time step too
+   small when EN fell, in the trim gate filter. The ``dc`` deck now sets trtol 1, and the
+   sample runs.
+
+Buffer gain margin
+   The buffer's gain margin was 4.6 dB at slow_cold. Its input pair (160u/10u at 1.5 uA) had a
+   transit frequency near 1 MHz, below the 2.5 MHz crossover, while the 32 kOhm nulling
+   resistor held the gain near 0 dB past the crossover. In testbenches of the buffer alone,
+   shortening the pair alone to l = 5 um gave 14.3 dB, raising the mirror pole gave 3.1 dB,
+   halving the nulling resistor 10.4 dB and doubling the Miller capacitor alone 5.1 dB. The
+   pair is now 160u/4u at 3 uA each, the tail and the Miller capacitor are doubled and the
+   mirror is 8u/20u, which gives 29.3 to 39.9 dB.
+
+Gain margin of a loop without a phase reversal
+   At fast_hot the buffer's phase stops near -130 degrees, and the first gain margin code
+   failed for want of a -180 degree point. It now reports the attenuation at the end of the
+   sweep when the sweep reaches two decades above the crossover. An unstable loop (the
+   planted Miller fault) now gives a negative gain margin and a negative phase margin, so its
+   rows fail on their figures instead of on a post script error.
 
 Simulator stall at zero collector current
    With VDDD absent the core carries no current, and ngspice stopped the ``no_vddd`` bench at
-   typical with a time step too small in an npn13G2, 7.2 us into the ramp. The kit's self-heating network was the cause,
-   so every unit now has ``selft=0``. A unit dissipates under 0.5 uW in operation, which warms
-   it by under 10 mK through the card's thermal resistance, so the figures do not move.
+   typical with a time step too small in an npn13G2, 7.2 us into the ramp. The kit's
+   self-heating network was the cause, so every unit of the schematic has ``selft=0``. A unit
+   dissipates under 1 uW in operation, which warms it by under 20 mK. The extracted core
+   runs with self-heating (see the drawn core), and ``no_vddd`` passes on it.
 
 Level shifter stack
    The first pull-up of the level shifter was a stack of seven long PMOS under a diode. When
    the latch flipped at EN falling, an inner node of the stack swung to -4.3 V and back in one
-   step at slow_cold, and ngspice stopped 0.28 us after EN fell in ``dc``, ``startup`` and
-   ``startup_slow``. One long PMOS under the diode replaced the stack. In an operating-point testbench of the
-   shifter alone it draws up to 14 nA from VDDA with IN high (fast_hot) and still holds OUT low and OUTB high with VDDD at
-   0 V at every corner and at the crossings.
+   step at slow_cold, and ngspice stopped. One long PMOS under the diode replaced the stack.
 
 Operating point in the wrong state
-   The ``dc`` bench first solved its ``.op`` with EN at 0 V, the value of its PWL source at
-   time zero, so VREF read 4 nV. With EN high, four of 30 mismatch samples still converged to
-   a state near 1.01 V. The bench now holds EN high at time zero, guides ``.op`` with
-   ``.nodeset`` values of the conducting state, and checks the result against a restart from
-   EN rising (row ``dc_against_transient``).
+   The ``dc`` bench first solved its ``.op`` with EN at 0 V, and with EN high four of 30
+   samples converged to a state near 1.01 V. The bench holds EN high at time zero, guides
+   ``.op`` with ``.nodeset`` values of the conducting state, and checks the result against a
+   restart from EN rising (row ``dc_against_transient``).
 
 Trim sweep through the logic
-   A ``.dc`` sweep of one code voltage, split into bits by behavioural sources with
-   ``floor``, stalled in gmin stepping for over ten minutes. The ``trim`` bench now sets the
-   code parameter, resets and solves ``.op`` once for each of the 32 codes.
+   A ``.dc`` sweep of one code voltage, split into bits by behavioural sources, stalled in
+   gmin stepping. The ``trim`` bench now solves ``.op`` once for each of the 32 codes.
 
 IPTAT above its typical window
-   With a 1:1 copy of the core's PMOS mirror, IPTAT was 5.29 uA in the ``function`` bench at
-   typical against 4.75 to 5.25 uA, since the Q2 branch also carries the cascode bleed. The
-   copy is now 0.95 of the mirror device (W = 7.6 um), which gives 5.03 uA.
+   A copy of the mirror at the ratio of the branch currents gave 5.26 uA at typical against
+   4.75 to 5.25 uA, because the Q2 branch also carries the cascode bleed. The copy is 13.6u
+   against the mirror's 24u, which gives 4.98 uA.
 
 Bias source of the testbenches
    The 2 uA IBIAS source first collapsed with VDDA through ``min`` and ``max``, and its
    corners stopped the solver on a ramp. A ``tanh`` collapse over about 0.2 V of headroom
    replaced it.
 
-Output buffer
-   In testbenches of the buffer alone (20 pF load, filter in front, three corners) it meets
-   its phase margin with a plain Miller stage, but needs about 29 uA to slew 20 pF at
-   1 V/us, against a budget of 26 uA. Its gain margin there is 5.5 dB at slow_cold, set by
-   the mirror pole of the long first-stage loads. The input pair's gate capacitance kicks the
-   filter node by about 0.2 V when the buffer turns on, and VREF then settles with the
-   filter's time constant.
-
 Testbench slips
-   Three bench errors were met and mended before any figure was recorded. The ``startup``
-   decks first put parameter expressions in braces inside ``.control``, where ngspice does
-   not evaluate them, so the transient had no stop time. The ``noise`` bench named VDDA as
-   its input source without an AC value, and ngspice refused the analysis. The VREF-off
-   figure was a plain maximum that came out a few nV below zero, which would meet its limit
-   only by its sign, so it is now the largest magnitude.
+   The ``startup`` decks first put parameter expressions in braces inside ``.control``, where
+   ngspice does not evaluate them. The ``noise`` bench named VDDA as its input source without
+   an AC value. The VREF-off figure was a plain maximum that came out a few nV below zero,
+   which would meet its limit only by its sign, so it is now the largest magnitude.

@@ -207,4 +207,26 @@ fix is in the revised circuit.
      - minor
      - A planted fault draws it at a tenth of its area.
      - ``[[fault]]`` in ``signoff/valgap.toml``, which must fail ``loop_phase_margin``
+   * - 23
+     - Every figure so far came from a schematic with estimated wire loads, while the
+       specification is judged on the drawn and extracted core.
+     - serious
+     - ``scripts/draw_core.py`` draws the core from the kit's device cells, and
+       ``signoff/valgap.toml`` simulates the extracted core in every row.
+     - ``signoff/valgap_core.toml`` (drc, lvs, row ``core_vref`` at every corner), and every
+       row of ``signoff/valgap.toml``
+   * - 24
+     - The kit's deck flags LU.b only for an N+ shape wholly out of reach of a tie, and its
+       wide-metal checks missed two wide lines too close to each other in test layouts.
+     - minor
+     - The project's own check measures LU.b on every part of an N+ area and the wide-metal
+       spacing between any two lines, and runs on the core in ``make layout``.
+     - ``scripts/check_layout_rules.py`` in CI, ``tests/test_layout_rules.py`` with a broken
+       and a kept layout for each rule
+   * - 25
+     - A slip in the drawn array, such as one Q1 unit's collector strapped to C2, must show in
+       CI.
+     - minor
+     - A planted fault patches the layout script to draw that strap.
+     - ``[[fault]]`` in ``signoff/valgap_core.toml``, which must fail ``lvs``
 

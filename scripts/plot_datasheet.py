@@ -16,6 +16,9 @@ from valgap import Error
 from valgap.rawfile import load
 
 RUNS = ROOT / "build" / "signoff" / "valgap" / "spec"
+
+# The core is simulated from its extracted layout in these runs
+VIEW = "extracted core"
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 
@@ -23,7 +26,7 @@ CORNERS = ["typical", "slow_cold", "fast_hot"]
 def run_file(bench, corner, name):
     path = RUNS / bench / corner / name
     if not path.is_file():
-        raise Error(f"{path.relative_to(ROOT)} is missing, run make test first")
+        raise Error(f"{path} is missing, run make test first")
     return path
 
 
@@ -42,7 +45,7 @@ def plot_temperature():
         axes.plot(temperature, vref * 1e3, label=corner)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF over temperature, code 16 (temperature bench, schematic)", fontsize=9)
+    axes.set_title(f"VREF over temperature, code 16 (temperature bench, {VIEW})", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "vref_temperature.png")
@@ -55,7 +58,7 @@ def plot_noise():
     axes.axvspan(10, 100e3, color="grey", alpha=0.1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("VREF noise (nV/rtHz)")
-    axes.set_title("VREF noise density, typical (noise bench, schematic)", fontsize=9)
+    axes.set_title(f"VREF noise density, typical (noise bench, {VIEW})", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     save(figure, "noise_density.png")
 
@@ -69,13 +72,16 @@ def plot_startup():
     axes.plot(time * 1e6, vdda, color="grey", linestyle=":", label="VDDA, typical")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title("10 us ramp up, EN low and high, ramp down (startup bench, schematic)", fontsize=9)
+    axes.set_title(f"10 us ramp up, EN low and high, ramp down (startup bench, {VIEW})", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "startup.png")
 
 
 def main():
+    global RUNS
+    if len(sys.argv) > 1:
+        RUNS = Path(sys.argv[1]).resolve() / "spec"
     try:
         plot_temperature()
         plot_noise()

@@ -145,8 +145,7 @@ def test_module_refuses_unusable_input(name, top, message):
 def test_layers_match_kit_table():
     tech = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/klayout/tech"
     tables = sorted(tech.glob("*.lyp"))
-    if not tables:
-        pytest.skip("the IHP SG13G2 KLayout layer table is not installed")
+    assert tables, f"no KLayout layer table of the kit in {tech}"
     kit = dict(re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)@?\d*</source>", tables[0].read_text()))
     for name, (layer, datatype) in LAYERS.items():
         kit_name = name if "." in name else f"{name}.drawing"

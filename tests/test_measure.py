@@ -434,12 +434,18 @@ def test_stability_figures_pick_the_worst_crossing(phases, best_margin, worst_cr
     assert figures["gain_margin_db"] == pytest.approx(-20 * math.log10(0.5 * 0.2 ** reversal_fraction))
 
 
-def test_gain_margin_three_equal_poles():
-    gain, pole = 4.0, 1e5
+@pytest.mark.parametrize("gain", [4.0, 100.0])
+def test_gain_margin_three_equal_poles(gain):
+    # A gain above 8 makes the loop unstable, and its margin negative
+    pole = 1e5
     frequency = cases.decades(1, 1e9, 50)
     reversal = gain_margin(frequency, gain / (1 + 1j * frequency / pole) ** 3)
     assert reversal.frequency == pytest.approx(math.sqrt(3) * pole, rel=1e-3)
     assert reversal.margin == pytest.approx(20 * math.log10(8 / gain), abs=0.01)
+
+
+def test_stability_figures_three_equal_poles():
+    gain, pole = 4.0, 1e5
     figures = three_pole_figures(gain, (pole, pole, pole))
     assert figures["gain_margin_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
     crossover = math.sqrt(gain ** (2 / 3) - 1)
@@ -452,15 +458,6 @@ def test_gain_margin_without_reversal_is_the_attenuation_at_the_end():
     reversal = gain_margin(frequency, loop_gain)
     assert reversal.frequency == pytest.approx(1e9)
     assert reversal.margin == pytest.approx(-20 * math.log10(abs(loop_gain[-1])), abs=1e-9)
-
-
-def test_gain_margin_of_an_unstable_loop_is_negative():
-    gain, pole = 100.0, 1e5
-    frequency = cases.decades(1, 1e9, 50)
-    reversal = gain_margin(frequency, gain / (1 + 1j * frequency / pole) ** 3)
-    assert reversal.frequency == pytest.approx(math.sqrt(3) * pole, rel=1e-3)
-    assert reversal.margin == pytest.approx(20 * math.log10(8 / gain), abs=0.01)
-    assert reversal.margin < 0
 
 
 @pytest.mark.parametrize("stop, loop_gain, message", [
