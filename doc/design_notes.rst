@@ -301,7 +301,8 @@ about 6.6 mV. The extracted netlist lists its devices in another order and holds
 dummies of the array, so the same seeds draw other samples than on the schematic. The same 30
 samples were run once at the other corners on the extracted core (``signoff sim
 signoff/valgap.toml dc --corner slow_cold,fast_hot``): 6.78 mV at slow_cold and 9.50 mV at
-fast_hot. The row holds at typical only, and the fast_hot figure leaves little margin there.
+fast_hot. On the schematic the same runs gave 6.38 mV at slow_cold and 8.93 mV at fast_hot.
+The row holds at typical only, and the fast_hot figures leave little margin there.
 
 Start-up over mismatch
 ----------------------
