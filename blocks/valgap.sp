@@ -39,17 +39,17 @@ xbuffer VDDA VSS VFILT VREF VREF IBBUF PD valgap_buffer
 xptat VDDA PG PCAS IPTAT PD valgap_ptat_mirror
 
 * Wire loads of the routes between blocks
-xw_pd PD VSS cparasitic c=60f
-xw_pdb PDB VSS cparasitic c=60f
-xw_sw0 SW0 VSS cparasitic c=30f
-xw_sw1 SW1 VSS cparasitic c=30f
-xw_sw2 SW2 VSS cparasitic c=30f
-xw_sw3 SW3 VSS cparasitic c=30f
-xw_sw4 SW4 VSS cparasitic c=30f
-xw_vbg VBG VSS cparasitic c=50f
-xw_pg PG VSS cparasitic c=40f
-xw_vcasn VCASN VSS cparasitic c=30f
-xw_vref VREF VSS cparasitic c=100f
-xw_iptat IPTAT VSS cparasitic c=50f
+xw_pd PD VSS cparasitic c=60f $ estimated route
+xw_pdb PDB VSS cparasitic c=60f $ estimated route
+xw_sw0 SW0 VSS cparasitic c=30f $ estimated route
+xw_sw1 SW1 VSS cparasitic c=30f $ estimated route
+xw_sw2 SW2 VSS cparasitic c=30f $ estimated route
+xw_sw3 SW3 VSS cparasitic c=30f $ estimated route
+xw_sw4 SW4 VSS cparasitic c=30f $ estimated route
+xw_vbg VBG VSS cparasitic c=50f $ estimated route
+xw_pg PG VSS cparasitic c=40f $ estimated route
+xw_vcasn VCASN VSS cparasitic c=30f $ estimated route
+xw_vref VREF VSS cparasitic c=100f $ estimated route
+xw_iptat IPTAT VSS cparasitic c=50f $ estimated route
 
 .ends valgap

@@ -4,6 +4,7 @@
 .subckt valgap_npn8 C B E VSS
 * Self-heating is off on every unit. At under 1 uW a unit it warms the junction
 * by under 20 mK, and with it on ngspice stalls at zero collector current.
+* The extracted netlist keeps the kit's default, and its figures agree.
 
 xq1 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
 xq2 C B E VSS npn13G2 selft=0 $ unit device, one Is draw of the mismatch model each
@@ -77,7 +78,7 @@ xt3b T3 T4 VSS rppd w=3u l=8.8u b=0 $ bit 3, 2 units in parallel
 xt4a T4 E VSS rppd w=3u l=8.8u b=0 $ bit 4, one unit
 
 * Trim switches, each shorts its segment when its SW line is high
-* Five closed switches add about 25 ohm, under 0.4% of R2, at slow_cold and 3.0 V.
+* Five closed switches add about 25 ohm, about 0.4% of R2 at code 31.
 xsw0 T0 SW0 T1 VSS sg13_hv_nmos w=360u l=0.45u ng=36 as=108p ad=108p ps=741.6u pd=741.6u $ Ron near 5 ohm, small against bit 0's 49 ohm
 xsw1 T1 SW1 T2 VSS sg13_hv_nmos w=360u l=0.45u ng=36 as=108p ad=108p ps=741.6u pd=741.6u $ Ron near 5 ohm, small against bit 0's 49 ohm
 xsw2 T2 SW2 T3 VSS sg13_hv_nmos w=360u l=0.45u ng=36 as=108p ad=108p ps=741.6u pd=741.6u $ Ron near 5 ohm, small against bit 0's 49 ohm

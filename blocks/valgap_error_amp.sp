@@ -9,7 +9,7 @@ xmnb IBA IBA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnt TAIL IBA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ matches xmnb
 
 * First-stage loads, PMOS diodes
-xmp1 O1 O1 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.5 uA, long L keeps its gm and noise below the pair's
+xmp1 O1 O1 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.5 uA, long L for gain and flicker
 xmp2 O2 O2 VDDA VDDA sg13_hv_pmos w=2u l=10u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ matches xmp1
 
 * Turn both sides down to VSS, so the second stage and its Miller capacitor are referred to VSS
@@ -27,7 +27,7 @@ xmpb PB PB VDDA VDDA sg13_hv_pmos w=2u l=4u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmps VBG PB VDDA VDDA sg13_hv_pmos w=16u l=4u ng=2 as=2.4p ad=4.8p ps=19.2u pd=26.4u $ 8 uA, the divider takes 6 uA and the VCASN replica gives 1 uA
 
 * Miller compensation with nulling resistor
-xrz X CZ VSS rppd w=1u l=300u b=0 $ about 77 kOhm, puts a left-half-plane zero near 340 kHz for gain margin
+xrz X CZ VSS rppd w=1u l=300u b=0 $ about 77 kOhm, puts a left-half-plane zero near 300 kHz for gain margin
 xcc CZ VBG cap_cmim w=68u l=68u $ about 6.9 pF, crossover near 150 kHz with the D1 stage's gain of 4
 
 * Start-up pull on the second-stage gate, raises VBG while HOLD is high

@@ -169,8 +169,9 @@ Characteristics
 
 Every figure is at code 16 unless it says otherwise, with the core simulated from its
 extracted layout, from the named bench of ``signoff run signoff/valgap.toml``. The noise
-figures at slow_cold and fast_hot are runs of the same bench outside the row, which holds at
-typical, and the mismatch row is the 30-sample run at typical. The largest Vce is taken over
+figures at slow_cold and fast_hot come from ``signoff sim signoff/valgap.toml noise --corner
+slow_cold,fast_hot``, since the row holds at typical only, and the mismatch row is the
+30-sample run at typical. The largest Vce is taken over
 the 10 us ramp up, the EN toggle and the ramp down. Corners are typical (tt, 3.3 V, 27 C),
 slow_cold (ss, 3.0 V, -20 C, passives and npn13G2 worst case) and fast_hot (ff, 3.6 V,
 85 C, best case).

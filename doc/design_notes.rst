@@ -4,7 +4,9 @@ Design notes
 These notes keep the one-off runs that the review table points to, and every design failure
 met while the core was brought up, with its cause and its fix. The core is simulated from its
 extracted layout in every run of ``signoff/valgap.toml``. A figure marked "schematic" comes
-from a run with ``--schematic``, and a figure from a scratch copy of a block says so.
+from a run with ``--schematic`` or from a run made before the core was drawn, and a figure
+from a scratch copy of a block says so. Every bring-up figure in the design failures below is
+from the schematic.
 
 Revised core
 ------------
@@ -92,7 +94,7 @@ Zero-TC point
 -------------
 
 The collector level and the mirror moved VB's zero-TC value, and VREF first rose by 6 mV from
--20 to 85 C (box TC 47 ppm/C at typical). The PTAT share was too large by about 3.6%, so the
+-20 to 85 C (box TC 47 ppm/C at typical, ``temperature`` bench on the schematic). The PTAT share was too large by about 3.6%, so the
 trim unit went from 3u/5.8u to 3u/8.8u, which raises R2 at code 16 by 3.6%. The
 ``temperature`` bench then gave 7.9 ppm/C at typical, 17.7 at slow_cold and 18.7 at fast_hot
 (extracted core), with VREF peaking near 20 C at typical.
@@ -263,7 +265,8 @@ stage. A larger input pair raised the figure, because its gate capacitance on D1
 lowers the D1 stage's poles and the loop then shapes the noise near its crossover. The
 first cut's 1 by 10 um rppd units had set its noise at 57.4 uVrms.
 
-Three steps brought the figure under 40 uVrms: the mirror from 20u/12u to 24u/14u (40.1 to
+Three steps, each a ``noise`` run at typical on the schematic from scratch copies, brought the
+figure under 40 uVrms: the mirror from 20u/12u to 24u/14u (40.1 to
 39.6), RDP from 19 to 21 units (40.1 to 39.1 at the same time as a larger Miller capacitor
 took back 0.3), and first-stage loads of 2u/10u rather than 2u/4u (47.5 to 40.8 at the time).
 
@@ -273,7 +276,7 @@ Supply rejection
 With the NMOS input pair, the amplifier's loads are PMOS. The first revised amplifier drove
 a PMOS second stage from those loads with its Miller capacitor to VBG, and above the
 crossover the capacitor tied VBG to the gate node, which follows VDDA. The rejection at
-100 kHz fell to 19.5 dB at typical. Both load currents are now turned down to VSS through
+100 kHz fell to 19.5 dB at typical (``supply_rejection`` on the schematic). Both load currents are now turned down to VSS through
 PMOS copies and an NMOS mirror, and the second stage is an NMOS with a PMOS source, so the
 Miller capacitor is referred to VSS (45.6 dB at typical with the extracted core).
 
