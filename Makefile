@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim test netlists plots sweeps layout
+.PHONY: all setup sim test netlists plots sweeps layout model logic flow
 
 all: test
 
@@ -47,3 +47,14 @@ sweeps:
 layout:
 	$(PYTHON_EXE) scripts/draw_core.py build/valgap_core.gds
 	$(PYTHON) scripts/check_layout_rules.py build/valgap_core.gds valgap_core
+
+# Fit the model and compare it with the transistors at typical, with its noise budget
+model: setup layout
+	signoff sim signoff/valgap.toml model --corner typical
+
+# Run the control logic's Icarus bench and its OpenROAD flow
+logic:
+	signoff sim signoff/valgap.toml logic
+
+flow:
+	signoff sim signoff/valgap.toml flow

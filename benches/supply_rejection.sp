@@ -21,6 +21,7 @@ meas ac gain_hf_db find vdb(vref) at=100k
 let dc_db = -gain_dc_db
 let hf_db = -gain_hf_db
 print dc_db hf_db
+write supply_rejection.raw frequency v(vref)
 .endc
 
 .end

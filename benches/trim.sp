@@ -38,6 +38,8 @@ let step_min_mv = 1000*vecmin(step)
 let monotonic = vecmin(step) gt 0
 let vref_code16_v = vref_code[16]
 print span_mv step_min_mv monotonic vref_code16_v
+let trim_code = vector(32)
+write trim.raw trim_code vref_code
 .endc
 
 .end

@@ -51,15 +51,57 @@ Pins
 Operation
 ---------
 
-While EN is 1 the control logic passes the trim code to the five switches of R2, and VREF
-rises by about 3.4 mV for each code step at typical (``trim`` bench). While EN is 0, or while VDDD is absent, power-down
-is asserted: every branch is off, VREF is pulled to VSS, IPTAT is off and the IBIAS current is
-returned to VSS. VDDA may rise before or after VDDD. After VDDA ramps up with EN high, VREF is
-within 1% of its final value 50 us after the ramp ends. Most of that time is the settling of
-the 5.2 us output filter.
+In normal operation EN is 1, VDDA is between 3.0 and 3.6 V, VDDD is up and the chip's bias
+block sources 2 uA into IBIAS. VREF then sits at 1.2 V with the 20 pF reference line on it,
+and IPTAT sources about 5 uA at 27 C, rising with temperature. After VDDA ramps up with EN
+high, VREF is within 1% of its final value 50 us after the ramp ends. Most of that time is the
+settling of the 5.2 us output filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - VREF
+     - IPTAT
+     - VDDA current
+   * - enabled
+     - EN = 1, VDDD up
+     - 1.2 V at the trim code
+     - about 5 uA
+     - 59 to 72 uA
+   * - disabled
+     - EN = 0
+     - pulled to VSS
+     - off
+     - not measured (the IBIAS current is returned to VSS)
+   * - VDDD absent
+     - VDDA up, VDDD at 0 V
+     - pulled to VSS
+     - off
+     - under 0.06 uA
+
+The trim code on TRIM4 to TRIM0 is static. While EN is 1 the control logic passes it to five
+binary segments of R2, and VREF rises by about 3.4 mV for each step at typical (107 mV from
+code 0 to code 31). Code 16 is the centre, and every figure below is at code 16. Set the code
+once after power-up. A code change sags the switches' gate supply for a few tens of
+microseconds.
+
+While EN is 0 the logic opens every trim switch and asserts power-down, whatever TRIM holds:
+every branch is off, the collectors of the core are held at VSS, VREF is pulled to VSS, IPTAT
+is off and the IBIAS current is returned to VSS. The power-down line is carried to VDDA by a
+level shifter whose output stays asserted while VDDD is absent, so VDDA may rise before or
+after VDDD.
 
 Characteristics
 ---------------
+
+Every figure is at code 16 unless it says otherwise, from the named bench of the last
+``signoff run signoff/valgap.toml``. "Extracted" means that the core was simulated from its
+extracted layout and the other blocks from their schematics, and "model" that the figure
+comes from the Python model fitted at that corner. The mismatch and noise rows hold at
+typical only. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives
+and npn13G2 worst case) and fast_hot (ff, 3.6 V, 85 C, best case).
 
 .. list-table::
    :header-rows: 1
@@ -70,111 +112,159 @@ Characteristics
      - fast_hot
      - Limit
      - Bench
+     - Source
    * - VREF at code 16 (V)
      - 1.2008
      - 1.2061
      - 1.1946
      - 1.17 to 1.23
      - function
+     - extracted
    * - box TC, -20 to 85 C (ppm/C)
      - 7.9
      - 17.7
      - 18.7
      - 50 max
      - temperature
+     - extracted
+   * - box TC, mean plus three sigma (ppm/C)
+     - 50.7
+     - 65.5
+     - 66.4
+     - 100 max (stretch)
+     - model
+     - model
    * - VREF mismatch, one sigma (mV)
      - 7.98
      -
      -
      - 10 max
      - dc, 30 samples
+     - extracted
    * - output noise, 10 Hz to 100 kHz (uVrms)
      - 39.8
-     - 32.4
-     - 51.5
-     - 80 max at typical
+     -
+     -
+     - 80 max, 40 goal
      - noise
+     - extracted
    * - DC supply rejection (dB)
      - 82.8
      - 84.3
      - 80.3
      - 50 min
      - supply_rejection
+     - extracted
    * - supply rejection at 100 kHz (dB)
      - 45.6
      - 47.5
      - 44.5
      - 30 min (stretch)
      - supply_rejection
+     - extracted
    * - supply rejection at 100 kHz, code 31 (dB)
      - 46.5
      - 48.2
      - 46.5
      - 30 min
      - supply_rejection
-   * - supply current (uA)
+     - extracted
+   * - supply current, enabled (uA)
      - 64.6
      - 59.4
      - 71.7
      - 100 max at typical
      - function
+     - extracted
+   * - VDDA current with VDDD absent (uA)
+     - 0.019
+     - 0.058
+     - 0.003
+     - 1 max
+     - no_vddd
+     - extracted
    * - IPTAT into 0 to 1.5 V (uA)
      - 4.98
      - 3.97
      - 6.39
      - 3.5 to 7.0
      - function
+     - extracted
    * - trim span, codes 0 to 31 (mV)
      - 106.5
      - 89.3
      - 127.9
      - 60 min
      - trim
+     - extracted
    * - settling 50 us after a 10 us ramp (%)
      - 0.021
      - 0.084
      - 0.009
      - 1 max
      - startup
+     - extracted
+   * - settling after a 1 ms ramp (%)
+     - 0.0007
+     - 0.0011
+     - 0.0002
+     - 1 max
+     - startup_slow
+     - extracted
    * - largest npn13G2 Vce, any state (V)
      - 0.861
      - 0.948
      - 0.750
      - 1.2 max
      - startup
+     - extracted
    * - error loop phase margin (deg)
      - 59.7
      - 62.7
      - 55.9
      - 45 min
      - loop_stability
+     - extracted
    * - error loop gain margin (dB)
      - 14.0
      - 14.9
      - 12.7
      - 10 min
      - loop_stability
+     - extracted
    * - buffer phase margin with 20 pF (deg)
      - 78.7
      - 80.3
      - 72.3
      - 45 min
      - buffer_stability
+     - extracted
    * - buffer gain margin with 20 pF (dB)
      - 39.9
      - 31.7
      - 29.3
      - 10 min
      - buffer_stability
+     - extracted
+   * - model less transistors, -20 to 85 C (mV)
+     - 0.054
+     - 0.060
+     - 0.050
+     - 1.5 max
+     - model
+     - model and extracted
 
-Every figure is at code 16 unless it says otherwise, with the core simulated from its
-extracted layout, from the named bench of ``signoff run signoff/valgap.toml``. The noise
-figures at slow_cold and fast_hot come from ``signoff sim signoff/valgap.toml noise --corner
-slow_cold,fast_hot``, since the row holds at typical only, and the mismatch row is the
-30-sample run at typical. The largest Vce is taken over
-the 10 us ramp up, the EN toggle and the ramp down. Corners are typical (tt, 3.3 V, 27 C),
-slow_cold (ss, 3.0 V, -20 C, passives and npn13G2 worst case) and fast_hot (ff, 3.6 V,
-85 C, best case).
+The largest Vce is taken over the 10 us ramp up, the EN toggle and the ramp down. At
+slow_cold and fast_hot the ``noise`` bench gives 32.4 and 51.5 uVrms (``signoff sim``, not a
+row). The model's noise budget at typical adds up to 39.7 uVrms against 39.8 uVrms for the
+whole macro. Its largest groups are the core's white noise (32.9 uVrms), the filter resistor
+(13.0 uVrms), the amplifier's flicker (10.9 uVrms), the mirror's flicker (10.7 uVrms) and the
+buffer (9.3 uVrms).
+
+The control logic passes its Icarus bench (0 failures, 0 unknown outputs while disabled) and
+is routed by the kit's OpenROAD flow with no violation, a worst setup slack of 7.46 ns and a
+worst hold slack of 0.23 ns at its slow and fast corners with a 5% derate (``logic`` and
+``flow`` benches).
 
 Main curves
 -----------
@@ -194,6 +284,22 @@ Main curves
    VREF through a 10 us VDDA ramp, an EN toggle and a 10 us ramp down, from the ``startup``
    bench with the extracted core at the three corners.
 
+.. figure:: plots/supply_rejection.png
+
+   Rejection from VDDA to VREF over frequency at code 16, from the ``supply_rejection``
+   bench with the extracted core, at the three corners.
+
+.. figure:: plots/vref_trim.png
+
+   VREF against the trim code, driven through the control logic, from the ``trim`` bench with
+   the extracted core, at the three corners.
+
+.. figure:: plots/model_agreement.png
+
+   The model's VREF less the transistors' over temperature at code 16, from the ``model``
+   bench, which fits the model at each corner and runs the macro with the extracted core.
+   The dotted lines are the 1.5 mV limit.
+
 .. figure:: plots/core_layout.png
 
    The drawn core, 311.6 by 171.6 um, from ``build/valgap_core.gds`` as ``make layout``
@@ -204,26 +310,34 @@ Main curves
 Changes from the bipolar original
 ---------------------------------
 
-The Brokaw cell was a bipolar circuit with PNP loads and an amplifier that worked on its
-collector voltages. Valgap keeps its core equation and changes the rest, for these reasons.
+Valgap keeps the core of Brokaw's cell (A. P. Brokaw, "A simple three-terminal IC bandgap
+reference", IEEE Journal of Solid-State Circuits, 1974): two transistors at a 1:8 emitter
+area ratio carry equal collector currents, R2 sets their current from the difference in Vbe,
+and R1 carries both emitter currents, so the base voltage is Vbe plus a PTAT term. The rest
+was changed for the kit and for the macro's main figure, its noise.
 
-- The collector loads are a PMOS mirror, because the process has no useful PNP. NMOS
-  cascodes sit between the mirror and the collectors. Their gate comes from a replica that
-  stands on VBG, so the collectors sit 0.1 to 0.2 V above the bases at any supply and follow
-  them from 0 V during a start. An npn13G2 breaks down near 1.6 V collector-emitter, and in
-  the start-up benches none sees more than 0.96 V at any corner.
-- The amplifier senses the mirror's two drains, D1 against PG, with an NMOS pair, and a
-  540 kOhm resistor between them bounds the gain of the D1 node.
-- The kit's npn13G2 has its zero-TC base voltage near 1.04 V rather than 1.2 V, because of
-  its emission coefficient's temperature term. The amplifier therefore drives a divider R4
-  over R5, whose tap is the common base, and VBG is 1.2 V.
-- Q2 is 16 unit transistors and Q1 is 128, because the kit gives each instance a 10% sigma
-  of saturation current whatever its size.
-- The reference passes through an rhigh and cap_cmim low-pass filter of 5.2 us before a
-  unity-gain buffer, because output noise is the macro's main figure.
-- A start-up senses the core current and pulls the amplifier until the core conducts.
-- R2 carries five binary trim segments shorted by wide NMOS switches, whose gates run from a
-  filtered copy of VDDA.
+- The PNP mirror load became an sg13_hv PMOS mirror, because the kit has no useful PNP. It
+  feeds the collectors through sg13_hv NMOS cascodes, whose gate comes from a replica that
+  stands on VBG. The collectors therefore sit 0.1 to 0.2 V above the bases at any supply and
+  follow them from 0 V during a start. An npn13G2 breaks down near 1.6 V collector-emitter,
+  and in the start-up benches none sees more than 0.95 V at any corner.
+- The output stage became a two-stage Miller amplifier that senses the mirror, D1 against
+  PG, with an NMOS pair. A 540 kOhm resistor between the two drains bounds the gain of the D1
+  node. The loop then holds the mirror's drains equal, and the mirror alone sets the current
+  ratio.
+- The kit's npn13G2 card puts the zero-TC base voltage near 1.04 V rather than near the
+  silicon bandgap, because its emission coefficient rises with temperature (TNF). The
+  amplifier drives a divider R4 over R5 whose tap is the common base, which lifts VBG to
+  1.2 V.
+- The 1:8 ratio is built from 144 unit devices, 16 for Q2 and 128 for Q1, in one common-centroid
+  array with dummies, because the kit draws a 10% sigma of saturation current for each device
+  whatever its size.
+- The reference is filtered by an rhigh and cap_cmim low-pass of 5.2 us and buffered by a
+  unity-gain two-stage amplifier, because noise is the main figure and the 20 pF reference
+  line must not load the core.
+- A start-up senses the core current and pulls the amplifier until the core conducts. R2
+  holds five binary trim segments, whose NMOS switches take their gate drive from a filtered
+  copy of VDDA.
 - Every npn13G2 unit of the schematic runs with the kit's self-heating switched off
   (``selft=0``). At under 1 uW a unit it warms by under 20 mK, and with it on ngspice stalls
   at zero current. The extracted core keeps the kit's default, and its figures agree.
@@ -233,5 +347,7 @@ Limitations
 
 The core is drawn and its figures come from its extracted layout (capacitance only, no wire
 resistance). The other blocks are simulated from their schematics with estimated wire loads.
-The Python model, the Icarus bench of the control logic and its OpenROAD flow are not built
-yet. The open items are listed in ``signoff/pending``.
+Noise is from ``.noise`` and mismatch from 30 fixed-seed samples at typical. The mean plus
+three sigma of the temperature coefficient comes from the model, not from transistors. The
+routed control logic is not checked by LVS, because the flow has no LVS deck for this
+platform. The curvature-corrected variant is not built yet (``signoff/pending``).

@@ -345,6 +345,132 @@ Not checked on the drawn core: metal density and fill, antenna rules and wire re
 (capacitance only). Q2 is one 4 by 4 block at the centre rather than spread through Q1, and
 the mirror and the pair have no MOS dummies.
 
+Model
+-----
+
+``valgap/model.py`` gives VREF(T) from the Vbe equation, and ``scripts/model_bench.py`` (the
+``model`` bench) fits it and compares it with the transistors at each corner. The terms and
+their sources are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+   * - Vbe2(T) = VG0 - (VG0 - Vbe0) T/T0 - (XTI - 1) VT ln(T/T0)
+     - VG0 and XTI fitted (scipy) to one npn13G2 unit at Q2's current density over -20 to
+       85 C in 1 C steps, the unit's current moved onto the core's branch current along
+       NF VT ln(I)
+   * - PTAT term 2 (R1/R2) [NF(T) VT ln(8) + excess]
+     - NF and TNF read from the kit's card, ln(8) the specification's ratio, the excess from
+       a second unit at Q1's density
+   * - R1, R2 (with the trim switches at code 16), R4, R5
+     - the core's own rppd instances and switches, cut out of the netlist under test and
+       biased at the macro's operating levels over temperature
+   * - base current through R4, and the PTAT term's share of it
+     - the current gains of the two units
+   * - G Vos, with Vos the amplifier's systematic offset
+     - G from operating points of the whole macro with a 1 mV source in series with the D1
+       gate of the input pair, Vos from D1 - PG of the macro's sweep
+   * - buffer offset
+     - the buffer with the bias block, fed 1.2 V, over temperature
+
+The first version used the ideal law NF VT ln(8) for Delta Vbe and missed by 3.6 mV at
+typical (2.5 mV at 27 C, model low). Two units at a 1:8 current density give 0.29 mV more than
+the ideal law at 27 C. The card's reverse Early voltage (VER = 5.3 V) raises the base charge
+of the unit with the larger Vbe, so Q2 needs a little more Vbe for the same current, and the
+PTAT gain of 7.1 and the divider carry that to 2.5 mV at VREF. The model now takes the excess
+from the two units. With it the largest difference over -20 to 85 C is 0.054 mV at typical,
+0.060 mV at slow_cold and 0.050 mV at fast_hot (``model`` bench, extracted core). The fit
+gives VG0 = 0.982 V and XTI = 4.09 at typical, with a residual of 0.021 mV. The low VG0
+against the card's activation energy of 1.056 eV is the card's TNF, which the equation folds
+into XTI.
+
+The planted fault ``tests/faults/q1_units_120.patch`` draws Q1 with 120 units in the
+schematic and in the layout alike, so LVS still matches. The ratio falls to 7.5 while the
+model keeps the specification's 8, and ``model_agreement`` reads 18.2 mV at every corner
+(``signoff sim`` on a patched copy).
+
+The mismatch terms are drawn 4,000 times with a fixed seed. Each group's Is is the mean of
+its units' Is at 10% each. The PMOS mirror, the cascode bleeds, the amplifier and the buffer
+enter through VREF's change per volt at one gate of each matched pair, measured on the macro
+at 27 C by the same series sources, times the kit's delvto rule for that device. The mirror
+and bleeds are referred to a current ratio through the model's own slope, so they scale with
+temperature as the PTAT term does. The resistor ratios use the kit's rppd rule for each unit.
+The model's sigma of VREF at 27 C is 6.89 mV against 7.98 mV from the ``dc`` bench's 30
+samples at typical, within the spread expected of 30 samples (about 13%) plus the terms that
+the model leaves out (the cascodes and the start-up sense). The mean plus three sigma of the
+box TC is 50.7, 65.5 and 66.4 ppm/C at the three corners (stretch row ``tc_3sigma``, at most
+100).
+
+The noise budget runs at typical, where the noise row holds. Each flicker group is the power
+removed by a variant with four times the group's area at the same W/L, scaled by 4/3 and
+carried to VREF through the output path's gain. The core's white noise is what remains of the
+noise at VBG, carried the same way. The filter and the buffer come from runs of the output
+path alone from an ideal VBG: the filter's noise at its output, carried through the buffer's
+gain, and the buffer as the rest of the path's noise. The groups add up to within 0.2% of the
+macro's total, which checks that the core's noise at VBG and the output path superpose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - 10 Hz (nV/rtHz)
+     - 1 kHz (nV/rtHz)
+     - 10 Hz to 100 kHz (uVrms)
+   * - PMOS mirror, flicker
+     - 1604
+     - 113
+     - 10.7
+   * - rppd of R1, R2 and trim, flicker
+     - 175
+     - 18
+     - 2.5
+   * - amplifier loads and turn-down mirrors, flicker
+     - 1441
+     - 120
+     - 10.9
+   * - core white noise (shot noise, resistors, the amplifier through the D1 stage)
+     - 203
+     - 151
+     - 32.9
+   * - filter resistor
+     - 66
+     - 66
+     - 13.0
+   * - buffer with its bias
+     - 405
+     - 43
+     - 9.3
+   * - sum of the groups
+     -
+     -
+     - 39.7
+   * - whole macro, same run
+     -
+     -
+     - 39.8
+
+Control logic
+-------------
+
+``benches/valgap_control_tb.sv`` drives ``rtl/valgap_control.sv`` in Icarus through all 64
+input combinations against its own table of the logic, then holds EN low under all 1,024
+trim patterns of 0, 1, X and Z, and checks the outputs at power-up before anything is driven.
+The ``logic`` bench reads 0 failures and 0 unknown outputs. The planted fault
+``tests/faults/trim_bit_ignores_en.patch`` lets SW3 follow TRIM3 alone and gives 304 failures
+and 513 unknown outputs.
+
+``scripts/flow_control.py`` runs the kit's stock OpenROAD flow on ``valgap_control`` with
+``flow/config.mk``, against a 20 ns virtual clock with input and output delays of 6 ns, at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It reads
+the routed block with its extracted parasitics at each corner: worst setup slack 7.46 ns,
+worst hold slack 0.23 ns, no routing or antenna violation, in about a minute. The stock power
+grid stopped (PDN-0185) on cores 40 and 50 um wide, so the core is 60 um on a 100 um die.
+LVS of the routed logic is not run: the flow's ``make lvs`` target only writes that LVS is not
+supported on this platform. The macro simulates the netlist that ``scripts/synth_control.py``
+makes from the same RTL.
+
 Design failures
 ---------------
 
@@ -446,3 +572,19 @@ Testbench slips
    ngspice does not evaluate them. The ``noise`` bench named VDDA as its input source without
    an AC value. The VREF-off figure was a plain maximum that came out a few nV below zero,
    which would meet its limit only by its sign, so it is now the largest magnitude.
+
+Model short of Delta Vbe
+   The model's first version took Delta Vbe as NF VT ln(8) and read 2.5 mV low at 27 C and
+   3.6 mV at worst over temperature at typical, against 1.5 mV. The card's reverse Early
+   voltage lifts Delta Vbe by 0.29 mV (see the model). The model now takes that excess from
+   two unit runs at a 1:8 current density.
+
+Operating points of the model bench
+   The offset sensitivities are operating points solved from nothing, and ngspice reaches them
+   through gmin stepping. A start from nothing can settle in the zero-current state, so the
+   bench compares the unshifted point with the macro's temperature sweep at 27 C and fails if
+   they differ by more than 5 mV, or if a 1 mV shift moves VREF by more.
+
+Power grid of the routed logic
+   The stock power grid stopped with PDN-0185 on cores 40 and 50 um wide, and its ring needs
+   16.5 um outside the core. The logic is placed in a 60 um core on a 100 um die.

@@ -32,8 +32,8 @@ and the rows that cover them are unchanged.
      - serious
      - VB was set from a temperature sweep of the core to 1.040 V, and R4/R5 lifts VBG to
        1.2 V.
-     - ``temperature`` bench at every corner, row ``tc_box``. The model's NF(T) term waits for
-       the model bench (pending).
+     - ``temperature`` bench at every corner, row ``tc_box``, and the ``model`` bench, whose
+       PTAT term carries NF(T) from the card (row ``model_agreement``, 0.06 mV at worst).
    * - 3
      - R1 degenerates the pair, so offset and noise at the amplifier input reach VBG
        amplified, and the D1 node adds a pole-zero pair to the error loop.

@@ -38,16 +38,27 @@ def save(figure, name):
     print(f"plot_datasheet: wrote doc/plots/{name}")
 
 
-def plot_temperature():
+def corner_plot(title, xlabel, ylabel, curves, log_x=False):
+    """One curve for each corner, from curves(corner) giving x and y."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        temperature, vref = load(run_file("temperature", corner, "temperature.raw"), "temp-sweep", "v(vref)")
-        axes.plot(temperature, vref * 1e3, label=corner)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title(f"VREF over temperature, code 16 (temperature bench, {VIEW})", fontsize=9)
-    axes.grid(True, alpha=0.3)
+        x, y = curves(corner)
+        (axes.semilogx if log_x else axes.plot)(x, y, label=corner)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(f"{title}, {VIEW})", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
+    return figure, axes
+
+
+def plot_temperature():
+    def curves(corner):
+        temperature, vref = load(run_file("temperature", corner, "temperature.raw"), "temp-sweep", "v(vref)")
+        return temperature, vref * 1e3
+
+    figure, _ = corner_plot("VREF over temperature, code 16 (temperature bench",
+                            "temperature (C)", "VREF (mV)", curves)
     save(figure, "vref_temperature.png")
 
 
@@ -64,18 +75,54 @@ def plot_noise():
 
 
 def plot_startup():
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
+    def curves(corner):
         time, vref = load(run_file("startup", corner, "startup.raw"), "time", "v(vref)")
-        axes.plot(time * 1e6, vref, label=corner)
+        return time * 1e6, vref
+
+    figure, axes = corner_plot("10 us ramp up, EN low and high, ramp down (startup bench",
+                               "time (us)", "voltage (V)", curves)
     time, vdda = load(run_file("startup", "typical", "startup.raw"), "time", "v(vdda)")
     axes.plot(time * 1e6, vdda, color="grey", linestyle=":", label="VDDA, typical")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title(f"10 us ramp up, EN low and high, ramp down (startup bench, {VIEW})", fontsize=9)
-    axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, "startup.png")
+
+
+def plot_rejection():
+    def curves(corner):
+        frequency, vref = load(run_file("supply_rejection", corner, "supply_rejection.raw"), "frequency", "v(vref)")
+        return np.real(frequency), -20 * np.log10(np.abs(vref))
+
+    figure, _ = corner_plot("Supply rejection at VREF, code 16 (supply_rejection bench",
+                            "frequency (Hz)", "rejection (dB)", curves, log_x=True)
+    save(figure, "supply_rejection.png")
+
+
+def plot_trim():
+    def curves(corner):
+        code, vref = load(run_file("trim", corner, "trim.raw"), "trim_code", "vref_code")
+        return code, vref * 1e3
+
+    figure, _ = corner_plot("VREF against trim code, through the logic (trim bench",
+                            "trim code", "VREF (mV)", curves)
+    save(figure, "vref_trim.png")
+
+
+def plot_model():
+    def curves(corner):
+        path = run_file("model", corner, "model.csv")
+        try:
+            data = np.loadtxt(path, delimiter=",", skiprows=1)
+        except ValueError as error:
+            raise Error(f"{path}: {error}") from None
+        if data.ndim != 2 or data.shape[1] != 3:
+            raise Error(f"{path}: expected three columns")
+        return data[:, 0], (data[:, 1] - data[:, 2]) * 1e3
+
+    figure, axes = corner_plot("Model less transistors, code 16 (model bench",
+                               "temperature (C)", "VREF difference (mV)", curves)
+    for level in (-1.5, 1.5):
+        axes.axhline(level, color="grey", linestyle=":")
+    save(figure, "model_agreement.png")
 
 
 def main():
@@ -86,6 +133,9 @@ def main():
         plot_temperature()
         plot_noise()
         plot_startup()
+        plot_rejection()
+        plot_trim()
+        plot_model()
     except Error as error:
         sys.exit(f"plot_datasheet: error: {error}")
 

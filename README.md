@@ -61,16 +61,25 @@ extracted core of 1.2008, 1.2061 and 1.1946 V (row core_vref).
 | Buffer gain margin (dB) | 10 min | 39.9 / 39.9 | 31.7 / 31.7 | 29.3 / 29.3 | buffer_stability |
 | Trim span, codes 0 to 31 (mV) | 60 min | 106.5 / 106.5 | 89.3 / 89.3 | 127.9 / 127.9 | trim |
 | VREF with VDDD absent (V) | 0.05 max | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | no_vddd |
-| Model agreement (mV) | 1.5 max | not built | | | model |
+| Model less transistors, -20 to 85 C (mV) | 1.5 max | - / 0.054 | - / 0.060 | - / 0.050 | model |
+| Box TC mean plus three sigma, model (ppm/C) | 100 max, stretch | - / 50.7 | - / 65.5 | - / 66.4 | model |
+| Logic bench failures, unknown outputs while disabled | 0 max | 0, 0 | | | logic (Icarus) |
+| Routed logic: setup slack, hold slack (ns), violations | 0 min, 0 min, 0 max | 7.46, 0.23, 0 | | | flow (slow and fast Liberty corners, 5% derate) |
 
 Over the 30 mismatch samples at typical (extracted core), D1 - PG stays within -6.3 to 9.0 mV
-and the least saturation margin is 466 mV. The rows still open, with their reasons, are
-listed in `signoff/pending`, which every run prints.
+and the least saturation margin is 466 mV. The model rows come from the `model` bench, which
+fits the Python model (`valgap/model.py`) to npn13G2 unit runs at each corner and compares it
+with the whole macro, so they exist for the extracted core only. Its noise budget at typical
+adds up to 39.7 uVrms against the macro's 39.8 uVrms. `signoff run signoff/valgap.toml` ends
+in `SIGNOFF PASS` with all three planted faults of that configuration caught. The only open
+item, printed by every run from `signoff/pending`, is the curvature-corrected variant, which
+is not built yet.
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice with the kit's OSDI models,
-Yosys with `read_slang`, Python 3.11 with the packages of `requirements.txt` (among them the
+Yosys with `read_slang`, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with
+their ihp-sg13g2 platform, Python 3.11 with the packages of `requirements.txt` (among them the
 `klayout` module that draws the core), and `signoff`, the sign-off tool of the project. signoff
 judges every bench against the specification's limits. Only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -87,7 +96,9 @@ Both draw the core first (`make layout`, which writes `build/valgap_core.gds` wi
 `make netlists` regenerates the control netlist from `rtl/valgap_control.sv` and the probed
 top levels of the stability benches. `make plots` redraws the datasheet plots from the last
 signoff run and the picture of the drawn core, and `make sweeps` runs the temperature and
-rejection benches at trim code 31, outside CI.
+rejection benches at trim code 31, outside CI. `make model`, `make logic` and `make flow` run
+the model bench at typical, the Icarus bench of the control logic and its OpenROAD flow on
+their own.
 
 ## Layout of the repository
 
@@ -95,9 +106,10 @@ rejection benches at trim code 31, outside CI.
 |---|---|
 | `blocks/` | one SPICE file for each leaf cell, the top level `valgap.sp` and the generated control netlist |
 | `rtl/` | control logic in SystemVerilog |
-| `benches/` | ngspice testbenches, the shared chip harness and the generated probed top levels |
-| `valgap/` | measurement code: raw-file reader, box TC, noise integral, loop gain by double injection, loop margins, layout rules |
-| `scripts/` | core layout, layout rule check, control synthesis, probed top generator, post-processing and plots |
+| `benches/` | ngspice testbenches, the shared chip harness, the generated probed top levels and the Icarus testbench of the control logic |
+| `valgap/` | measurement code (raw-file reader, box TC, noise integral, loop gain by double injection, loop margins, layout rules), the reference model and the netlist edits of the model bench |
+| `scripts/` | core layout, layout rule check, control synthesis, probed top generator, model bench, logic bench, flow script, post-processing and plots |
+| `flow/` | OpenROAD flow set-up and constraints of the control logic |
 | `signoff/` | configuration, limits and the list of open items |
-| `tests/` | pytest cases, in `tests/cases/` the scripts that write their raw-file and layout inputs at test time, and in `tests/faults/` the planted faults |
+| `tests/` | pytest cases, in `tests/cases/` the scripts that write their raw-file and layout inputs at test time and the small logs and reports that the logic and flow tests read, and in `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review and design notes |
