@@ -81,9 +81,13 @@ settling of the 5.2 us output filter.
      - off
      - under 0.06 uA
 
+The currents in the table are the ``function`` and ``no_vddd`` figures of the last
+``signoff run signoff/valgap.toml`` over the three corners, with the core simulated from its
+extracted layout, and the settling figure is the ``startup`` bench's.
+
 The trim code on TRIM4 to TRIM0 is static. While EN is 1 the control logic passes it to five
 binary segments of R2, and VREF rises by about 3.4 mV for each step at typical (107 mV from
-code 0 to code 31). Code 16 is the centre, and every figure below is at code 16. Set the code
+code 0 to code 31, ``trim`` bench of the same run). Code 16 is the centre, and every figure below is at code 16. Set the code
 once after power-up. A code change sags the switches' gate supply for a few tens of
 microseconds.
 
@@ -256,8 +260,8 @@ and npn13G2 worst case) and fast_hot (ff, 3.6 V, 85 C, best case).
 
 The largest Vce is taken over the 10 us ramp up, the EN toggle and the ramp down. At
 slow_cold and fast_hot the ``noise`` bench gives 32.4 and 51.5 uVrms (``signoff sim``, not a
-row). The model's noise budget at typical adds up to 39.7 uVrms against 39.8 uVrms for the
-whole macro. Its largest groups are the core's white noise (32.9 uVrms), the filter resistor
+row). The model's noise budget at typical (``model`` bench of the same run, extracted core)
+adds up to 39.7 uVrms against 39.8 uVrms for the whole macro. Its largest groups are the core's white noise (32.9 uVrms), the filter resistor
 (13.0 uVrms), the amplifier's flicker (10.9 uVrms), the mirror's flicker (10.7 uVrms) and the
 buffer (9.3 uVrms).
 

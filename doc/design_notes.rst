@@ -2,11 +2,13 @@ Design notes
 ============
 
 These notes keep the one-off runs that the review table points to, and every design failure
-met while the core was brought up, with its cause and its fix. The core is simulated from its
+met while the core, the model and the control logic's flow were brought up, with its cause
+and its fix. The core is simulated from its
 extracted layout in every run of ``signoff/valgap.toml``. A figure marked "schematic" comes
 from a run with ``--schematic`` or from a run made before the core was drawn, and a figure
-from a scratch copy of a block says so. Every bring-up figure in the design failures below is
-from the schematic.
+from a scratch copy of a block says so. Every figure of the core's bring-up in the design
+failures below is from the schematic, and every figure of the model's from the ``model`` bench
+on the extracted core.
 
 Revised core
 ------------
@@ -376,15 +378,17 @@ their sources are these.
      - the buffer with the bias block, fed 1.2 V, over temperature
 
 The first version used the ideal law NF VT ln(8) for Delta Vbe and missed by 3.6 mV at
-typical (2.5 mV at 27 C, model low). Two units at a 1:8 current density give 0.29 mV more than
-the ideal law at 27 C. The card's reverse Early voltage (VER = 5.3 V) raises the base charge
-of the unit with the larger Vbe, so Q2 needs a little more Vbe for the same current, and the
-PTAT gain of 7.1 and the divider carry that to 2.5 mV at VREF. The model now takes the excess
+typical (2.5 mV at 27 C, model low, ``model`` bench on the extracted core). Two units at a 1:8
+current density give 0.29 mV more than the ideal law at 27 C. The card's reverse Early voltage
+(VER = 5.3 V) raises the base charge of the unit with the larger Vbe, so Q2 needs a little
+more Vbe for the same current. A hand run of the two units at 27 C with a copy of the card
+whose VER was set to 0 (no reverse Early effect) gave 54.78 mV against 55.06 mV with the
+kit's card and 54.75 mV from the ideal law. The PTAT gain of 7.1 and the divider carry the
+excess to 2.5 mV at VREF. The model now takes the excess
 from the two units. With it the largest difference over -20 to 85 C is 0.054 mV at typical,
 0.060 mV at slow_cold and 0.050 mV at fast_hot (``model`` bench, extracted core). The fit
-gives VG0 = 0.982 V and XTI = 4.09 at typical, with a residual of 0.021 mV. The low VG0
-against the card's activation energy of 1.056 eV is the card's TNF, which the equation folds
-into XTI.
+gives VG0 = 0.982 V and XTI = 4.09 at typical, with a residual of 0.021 mV. These are the
+equation's effective values, not the card's activation energy (1.056 eV) and XIS (2.3).
 
 The planted fault ``tests/faults/q1_units_120.patch`` draws Q1 with 120 units in the
 schematic and in the layout alike, so LVS still matches. The ratio falls to 7.5 while the
@@ -397,13 +401,15 @@ enter through VREF's change per volt at one gate of each matched pair, measured 
 at 27 C by the same series sources, times the kit's delvto rule for that device. The mirror
 and bleeds are referred to a current ratio through the model's own slope, so they scale with
 temperature as the PTAT term does. The resistor ratios use the kit's rppd rule for each unit.
-The model's sigma of VREF at 27 C is 6.89 mV against 7.98 mV from the ``dc`` bench's 30
-samples at typical, within the spread expected of 30 samples (about 13%) plus the terms that
-the model leaves out (the cascodes and the start-up sense). The mean plus three sigma of the
-box TC is 50.7, 65.5 and 66.4 ppm/C at the three corners (stretch row ``tc_3sigma``, at most
-100).
+The model's sigma of VREF at 27 C is 6.89 mV at typical (``model`` bench) against 7.98 mV
+from the ``dc`` bench's 30 samples on the extracted core. The transistor figure is 16% higher,
+while a 30-sample estimate of a sigma has a spread of about 13% (one sigma). The model leaves
+out the cascodes and the VCASN replica. The mean plus three sigma of the box TC is 50.7, 65.5
+and 66.4 ppm/C at the three corners (stretch row ``tc_3sigma``, at most 100, ``model`` bench
+of the last ``signoff run``).
 
-The noise budget runs at typical, where the noise row holds. Each flicker group is the power
+The noise budget runs at typical, where the noise row holds, in the ``model`` bench of the
+last ``signoff run`` (extracted core); the table gives its figures. Each flicker group is the power
 removed by a variant with four times the group's area at the same W/L, scaled by 4/3 and
 carried to VREF through the output path's gain. The core's white noise is what remains of the
 noise at VBG, carried the same way. The filter and the buffer come from runs of the output
@@ -457,15 +463,17 @@ Control logic
 ``benches/valgap_control_tb.sv`` drives ``rtl/valgap_control.sv`` in Icarus through all 64
 input combinations against its own table of the logic, then holds EN low under all 1,024
 trim patterns of 0, 1, X and Z, and checks the outputs at power-up before anything is driven.
-The ``logic`` bench reads 0 failures and 0 unknown outputs. The planted fault
+The ``logic`` bench of the last ``signoff run`` reads 0 failures and 0 unknown outputs, and
+the planted fault, run once by hand on a patched copy, gives the figures below. The planted fault
 ``tests/faults/trim_bit_ignores_en.patch`` lets SW3 follow TRIM3 alone and gives 304 failures
 and 513 unknown outputs.
 
 ``scripts/flow_control.py`` runs the kit's stock OpenROAD flow on ``valgap_control`` with
 ``flow/config.mk``, against a 20 ns virtual clock with input and output delays of 6 ns, at
 the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. It reads
-the routed block with its extracted parasitics at each corner: worst setup slack 7.46 ns,
-worst hold slack 0.23 ns, no routing or antenna violation, in about a minute. The stock power
+the routed block with its extracted parasitics at each corner. In the ``flow`` bench of the
+last ``signoff run`` the worst setup slack is 7.46 ns, the worst hold slack 0.23 ns, and no
+routing or antenna violation is left. A run by ``signoff sim`` took 54 s. The stock power
 grid stopped (PDN-0185) on cores 40 and 50 um wide, so the core is 60 um on a 100 um die.
 LVS of the routed logic is not run: the flow's ``make lvs`` target only writes that LVS is not
 supported on this platform. The macro simulates the netlist that ``scripts/synth_control.py``
@@ -575,7 +583,8 @@ Testbench slips
 
 Model short of Delta Vbe
    The model's first version took Delta Vbe as NF VT ln(8) and read 2.5 mV low at 27 C and
-   3.6 mV at worst over temperature at typical, against 1.5 mV. The card's reverse Early
+   3.6 mV at worst over temperature at typical, against 1.5 mV (``model`` bench, extracted
+   core). The card's reverse Early
    voltage lifts Delta Vbe by 0.29 mV (see the model). The model now takes that excess from
    two unit runs at a 1:8 current density.
 
@@ -588,3 +597,11 @@ Operating points of the model bench
 Power grid of the routed logic
    The stock power grid stopped with PDN-0185 on cores 40 and 50 um wide, and its ring needs
    16.5 um outside the core. The logic is placed in a 60 um core on a 100 um die.
+
+Noise budget slips
+   The first budget carried the filter's own output noise through the whole output path's
+   gain, so the filter's low-pass shaped it twice. It read 10.1 uVrms for the filter and 12.3
+   uVrms for the buffer. The filter's noise is now carried through the buffer's gain alone
+   (13.0 and 9.3 uVrms, and the same total). A second ``.noise`` in the same deck as the
+   path's first, from a source without an AC value, stopped with no convergence. The filter
+   now has a deck of its own.

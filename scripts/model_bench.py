@@ -322,12 +322,14 @@ def resistor_sigmas():
     long_unit = model.pelgrom(RPPD_PCT_UM, 3, 35) / 100
     trim_unit = model.pelgrom(RPPD_PCT_UM, 3, 8.8) / 100
     divider_unit = model.pelgrom(RPPD_PCT_UM, 1, 100) / 100
-    long_ohm, trim_ohm = 35.0, 8.8
-    r2_parts = [(long_ohm, long_unit), (long_ohm, long_unit)]
+
+    # Weigh the units by length, which sets their resistance at one width
+    long_length, trim_length = 35.0, 8.8
+    r2_parts = [(long_length, long_unit), (long_length, long_unit)]
     for bit in range(5):
         if not (CODE >> bit) & 1:
             units = 2 ** (4 - bit)
-            r2_parts.append((trim_ohm / units, trim_unit / math.sqrt(units)))
+            r2_parts.append((trim_length / units, trim_unit / math.sqrt(units)))
     return (long_unit / math.sqrt(8), model.series_sigma(r2_parts),
             model.pelgrom(RPPD_PCT_UM, 1, 108) / 100, divider_unit / math.sqrt(7))
 
