@@ -12,13 +12,16 @@ xdut vdda vddd 0 en trim0 trim1 trim2 trim3 trim4 ibias vref iptat valgap
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vddd})
 
-* EN low for 50 ns, 1 us, 3 us and 10 us, each rise followed by 60 us high
-* VREF settles from the first start until EN first falls at 62 us. The edges take 1 ns.
+* EN high for 300 us from 2 us, so that VREF settles at every corner, then low for 50 ns, 1 us,
+* 3 us, 10 us and 100 us, each rise followed by 100 us high. The edges take 1 ns.
+* At slow_cold the output filter's time constant is near 8 us, so each restart is settled to
+* under 0.001% before the next EN fall, and no restart carries the one before it.
 ven en_drive 0 pwl(0 0 2u 0 2.001u {vddd}
-+ 62u {vddd} 62.001u 0 62.05u 0 62.051u {vddd}
-+ 122.05u {vddd} 122.051u 0 123.05u 0 123.051u {vddd}
-+ 183.05u {vddd} 183.051u 0 186.05u 0 186.051u {vddd}
-+ 246.05u {vddd} 246.051u 0 256.05u 0 256.051u {vddd})
++ 302u {vddd} 302.001u 0 302.05u 0 302.051u {vddd}
++ 402.05u {vddd} 402.051u 0 403.05u 0 403.051u {vddd}
++ 503.05u {vddd} 503.051u 0 506.05u 0 506.051u {vddd}
++ 606.05u {vddd} 606.051u 0 616.05u 0 616.051u {vddd}
++ 716.05u {vddd} 716.051u 0 816.05u 0 816.051u {vddd})
 vlift lift 0 0
 
 * Solve with KLU
@@ -29,21 +32,32 @@ vlift lift 0 0
 .control
 set num_threads=1
 save vref xdut.vbg xdut.c1 xdut.c2 xdut.e xdut.eq1
-tran 100n 316.05u
+tran 100n 916.05u
 
-* Measure each restart against VREF just before its EN fall
-* The figures print in the order of the low times: 50 ns, 1 us, 3 us, 10 us.
-let window = 60e-6
-let fell_at = 62e-6
-foreach low 50e-9 1e-6 3e-6 10e-6
+* Take the final value from the settled VREF, in the 5 us before EN first falls
+* The run stops if VREF still moves by more than 0.001% over the 20 us before that, since every
+* restart is judged against this value.
+let fell_at = 302e-6
+let before_fall = fell_at - 5e-6
+let drift_from = fell_at - 25e-6
+let drift_to = fell_at - 20e-6
+meas tran vref_final avg v(vref) from=$&before_fall to=$&fell_at
+meas tran vref_earlier avg v(vref) from=$&drift_from to=$&drift_to
+let reference_drift_uv = 1e6*(vref_final - vref_earlier)
+print vref_final reference_drift_uv
+if abs(reference_drift_uv) > 1e-5*1e6*vref_final
+  echo "enable_cycle: VREF still moves before EN first falls"
+  quit 1
+end
+let error_pct = 100*abs(v(vref) - vref_final)/vref_final
+
+* Measure each restart against the settled VREF
+* The figures print in the order of the low times: 50 ns, 1 us, 3 us, 10 us, 100 us.
+let window = 100e-6
+foreach low 50e-9 1e-6 3e-6 10e-6 100e-6
   let rose_at = fell_at + $low
   let window_end = rose_at + window
   let after_50us = rose_at + 50e-6
-  let before_fall = fell_at - 5e-6
-
-  * Take the final value from the 5 us before EN falls
-  meas tran vref_final avg v(vref) from=$&before_fall to=$&fell_at
-  let error_pct = 100*abs(v(vref) - vref_final)/vref_final
 
   * Take the peak above the final value and the error 50 us after the rise
   meas tran vref_peak max v(vref) from=$&rose_at to=$&window_end

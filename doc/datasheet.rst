@@ -55,9 +55,11 @@ In normal operation EN is 1, VDDA is between 3.0 and 3.6 V, VDDD is up and the c
 block sources 2 uA into IBIAS. VREF then sits at 1.2 V with the 20 pF reference line on it,
 and IPTAT sources about 5 uA at 27 C, rising with temperature. After VDDA ramps up with EN
 high, VREF is within 1% of its final value 50 us after the ramp ends. Most of that time is the
-settling of the 5.2 us output filter. When EN rises after any low time, from 50 ns to 10 us or
-longer, VREF rises to its final value without passing it by more than 0.4 mV and is within
-0.13% of it 50 us later. The reference line may carry 10 to 40 pF.
+settling of the 5.2 us output filter. When EN rises after any low time, from 50 ns to 100 us or
+longer, VREF rises to its settled value without passing it by more than 0.05 mV. 50 us after
+the rise it is within 0.222% of that value at slow_cold, where the longest lows leave the
+largest error, and within 0.007% at typical and fast_hot. The reference line may carry 10 to
+40 pF.
 
 .. list-table::
    :header-rows: 1
@@ -227,17 +229,17 @@ and npn13G2 worst case) and fast_hot (ff, 3.6 V, 85 C, best case).
      - 1 max
      - startup_slow
      - RC-extracted
-   * - VREF above its final value after an EN low of 50 ns to 10 us (mV)
-     - 0.00
-     - 0.37
-     - 0.03
+   * - VREF above its settled value after an EN low of 50 ns to 100 us (mV)
+     - 0.015
+     - 0.006
+     - 0.047
      - 10 max
      - enable_cycle
      - RC-extracted
-   * - error 50 us after an EN rise (%)
-     - 0.041
-     - 0.129
-     - 0.011
+   * - error 50 us after an EN rise, against the settled VREF (%)
+     - 0.006
+     - 0.222
+     - 0.001
      - 1 max
      - enable_cycle
      - RC-extracted
@@ -263,30 +265,30 @@ and npn13G2 worst case) and fast_hot (ff, 3.6 V, 85 C, best case).
      - loop_stability
      - RC-extracted
    * - buffer phase margin with 20 pF (deg)
-     - 78.7
-     - 80.3
-     - 72.3
+     - 76.6
+     - 78.0
+     - 70.5
      - 45 min
      - buffer_stability
      - RC-extracted
    * - buffer gain margin with 20 pF (dB)
-     - 39.9
-     - 31.7
-     - 29.3
+     - 26.8
+     - 24.3
+     - 29.8
      - 10 min
      - buffer_stability
      - RC-extracted
    * - buffer phase margin with 40 pF (deg)
-     - 64.5
-     - 69.6
-     - 56.7
+     - 63.5
+     - 68.5
+     - 55.8
      - 45 min
      - buffer_stability
      - RC-extracted
    * - buffer gain margin with 40 pF (dB)
-     - 45.6
-     - 37.4
-     - 35.3
+     - 32.5
+     - 29.9
+     - 35.4
      - 10 min
      - buffer_stability
      - RC-extracted

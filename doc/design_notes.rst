@@ -117,8 +117,13 @@ first injects a voltage in series, the second a current into the break node betw
 sources, and ``valgap/measure.py`` combines them as T = (Tv Ti - 1) / (Tv + Ti + 2). At the
 first revised cut, the ratio of the impedance driving the break to the one loading it was 87
 at 1 Hz, 1.04 at 100 kHz and 3.1 near 6 MHz, so neither injection alone was right anywhere
-near the crossover. The buffer is broken at its feedback gate (the FB port of
-``valgap_buffer``), where a voltage injection alone is valid.
+near the crossover. The buffer loop (``buffer_stability``) is broken at its feedback gate (the
+FB port of ``valgap_buffer``), between VREF and the gate, and measured the same way. There the
+ratio is small, 0.03 near the crossover and 0.04 near the -180 degree point at slow_cold with
+20 pF, but so is the loop gain near the -180 degree point. The voltage run alone, which
+``scripts/post_stability.py`` prints beside the figures, reads that gain margin 7 dB high
+(31.7 against 24.3 dB) and the phase margins at most 2.3 degrees high (RC-extracted core,
+last CI run).
 
 The crossover is set by the D1 stage's gain (about 4), the pair's gm (about 2 uS at 0.5 uA,
 3u/60u) and the Miller capacitor (6.9 pF). A 77 kOhm nulling resistor puts a left-half-plane
@@ -145,29 +150,30 @@ from PG (1.5 pF) and D1 (1 pF) to VSS are counted in the D1 stage.
      - 151
      - 138
    * - buffer phase margin, 20 pF (deg)
-     - 78.7
-     - 80.3
-     - 72.3
+     - 76.6
+     - 78.0
+     - 70.5
    * - buffer gain margin, 20 pF (dB)
-     - 39.9
-     - 31.7
-     - 29.3
+     - 26.8
+     - 24.3
+     - 29.8
    * - buffer crossover, 20 pF (MHz)
-     - 1.92
+     - 1.93
      - 2.43
-     - 1.54
+     - 1.55
    * - buffer phase margin, 40 pF (deg)
-     - 64.5
-     - 69.6
-     - 56.7
+     - 63.5
+     - 68.5
+     - 55.8
    * - buffer gain margin, 40 pF (dB)
-     - 45.6
-     - 37.4
-     - 35.3
+     - 32.5
+     - 29.9
+     - 35.4
 
-At fast_hot the buffer's phase never reaches -180 degrees below 1 GHz, and its gain margin
-figure is the attenuation at 1 GHz. ``valgap/measure.py`` reports that figure only when the
-sweep ends at least two decades above the crossover, and it fails otherwise. On the schematic
+The buffer's phase reaches -180 degrees between 21 and 24 MHz at every corner and load. For a
+loop whose phase never reaches -180 degrees in the sweep, ``valgap/measure.py`` gives the
+attenuation at the end of the sweep as the gain margin, only when the sweep ends at least two
+decades above the crossover, and it fails otherwise. On the schematic
 the error loop has 3 degrees and 1 dB more margin (64.3 degrees and 15.5 dB at typical), because
 the extracted wiring adds capacitance to PG and D1. The 40 pF rows hold the buffer at the top
 of the load range that the datasheet states, 10 to 40 pF. With 100 pF its phase margin was
@@ -181,7 +187,9 @@ crossings of the specification's ranges: slow_cold at 3.6 V and fast_hot at 3.0 
 (``signoff sim`` with ``--at vdd``), and the transistor corners against the opposite passive
 corners (ss with res and cap bcs, ff with res and cap wcs, each with its own hbt corner and
 temperature, from the ``.lib`` lines of copied decks). These runs used the schematic of the
-core, before its layout existed. No run stopped and no row was missed.
+core, before its layout existed. No run stopped and no row was missed. Their buffer figures
+come from a voltage injection alone, so their gain margins read high (see the error loop), and
+they were not re-run.
 
 .. list-table::
    :header-rows: 1
@@ -247,9 +255,10 @@ two supply crossings on the schematic. Every row held. At slow_cold and 3.6 V th
 on the 1 ms ramp is 1.025 V (0.953 V before the rework), above the 1.0 V design target and
 under the 1.2 V limit: trim switch SW4 closes 4.6 us after power-down releases, while the
 slower start is still rising, and kicks C2 up by 0.17 V. VBG on that ramp peaks at 1.225 V
-(1.488 V before). ``enable_cycle`` gives a worst VREF overshoot of 0.60 mV and a worst error
-50 us after a rise of 0.127% at slow_cold and 3.6 V, and 0.02 mV and 0.004% at fast_hot and
-3.0 V.
+(1.488 V before). ``enable_cycle``, which then took each restart's final value from VREF just
+before its EN fall and ended at the 10 us low, gave a worst VREF overshoot of 0.60 mV and a
+worst error 50 us after a rise of 0.127% at slow_cold and 3.6 V, and 0.02 mV and 0.004% at
+fast_hot and 3.0 V. These runs were not repeated with the settled reference.
 
 Noise
 -----
@@ -382,11 +391,18 @@ The restart now works on VBG itself:
   returns the filter's output toward VSS while VBG is held low, because the buffer restarts
   VREF from VSS and overshoots its input by up to 0.19 V.
 
-The ``enable_cycle`` bench starts the macro from 0 V, lets VREF settle until 62 us, and then
-holds EN low for 50 ns, 1 us, 3 us and 10 us, each followed by 60 us with EN high. Each
-restart is judged against VREF in the 5 us before its EN fall. A restart that is not within
-0.1% at the end of its 60 us window stops the run, so its rows fail with no figure. The table gives the worst of
-the four restarts from the last CI run (RC-extracted core). The planted fault
+The ``enable_cycle`` bench starts the macro from 0 V, holds EN high for 300 us and takes the
+settled VREF from the 5 us before EN first falls. The run stops if that value still moves by
+more than 0.001% over the 20 us before, and it moves by at most 1 uV, the resolution of that
+measurement, at any corner. EN is then
+low for 50 ns, 1 us, 3 us, 10 us and 100 us, each followed by 100 us with EN high, and every
+restart is judged against the settled VREF. At slow_cold the output filter's time constant is
+near 8 us, so each restart is back within 0.0006% of the settled VREF before the next EN fall,
+and none carries the one before it. In power-down VBG is held low and the filter's capacitor
+discharges through its resistor, so a 100 us low is twelve of those time constants at
+slow_cold, and a longer low restarts from the same state. A restart that is not within 0.1% at
+the end of its window stops the run, so its rows fail with no figure. The table gives the
+worst of the five restarts from the last CI run (RC-extracted core). The planted fault
 ``tests/faults/hold_pull_unlimited.patch`` pulls X straight to VSS again. It lifts VBG to
 1.455, 1.555 and 1.397 V (typical, slow_cold, fast_hot) while VREF moves by under 1 mV,
 because the filter return hides VBG's overshoot from VREF, so the fault is caught by
@@ -395,39 +411,41 @@ because the filter return hides VBG's overshoot from VREF, so the fault is caugh
 .. list-table::
    :header-rows: 1
 
-   * - Figure (worst of the four restarts)
+   * - Figure (worst of the five restarts)
      - typical
      - slow_cold
      - fast_hot
      - Row
-   * - VREF peak less its final value (mV)
-     - 0.00
-     - 0.37
-     - 0.03
+   * - VREF peak less its settled value (mV)
+     - 0.015
+     - 0.006
+     - 0.047
      - ``enable_overshoot``, 10 max
    * - error 50 us after the rise (%)
-     - 0.041
-     - 0.129
-     - 0.011
+     - 0.006
+     - 0.222
+     - 0.001
      - ``enable_settle``, 1 max
    * - VBG peak (V)
-     - 1.253
-     - 1.275
-     - 1.262
+     - 1.254
+     - 1.276
+     - 1.263
      - ``enable_vbg_peak``, 1.35 max
    * - time to 0.1% after the rise (us)
-     - 36.7
-     - 51.4
-     - 22.1
+     - 37.3
+     - 56.2
+     - 22.2
      - printed
    * - largest Vce (V)
-     - 0.888
-     - 0.967
+     - 0.891
+     - 0.972
      - 0.785
      - printed
 
-The error 50 us after a rise stays above 0.1% only at slow_cold after the 10 us low (0.129%),
-where the filter's own time constant at the worst-case passives sets it. On both supply ramps
+The error 50 us after a rise grows with the low time, because a longer low leaves less charge
+on the filter. At slow_cold it is 0.047, 0.097, 0.126, 0.178 and 0.222% after the lows of
+50 ns, 1 us, 3 us, 10 us and 100 us, set by the filter's own time constant at the worst-case
+passives. At typical it is at most 0.006% and at fast_hot 0.001%. On both supply ramps
 (``startup`` and ``startup_slow``, last CI run) VBG now peaks at 1.215 V or less (1.220 V at
 fast_hot on the 10 us ramp) against 1.469 V before, and VREF's peak after the ramp up is its
 settled value within 0.3 mV. On the 10 us ramp down VREF rises to 1.229, 1.237 and 1.205 V
@@ -840,11 +858,12 @@ Buffer gain margin
    shortening the pair alone to l = 5 um gave 14.3 dB, raising the mirror pole gave 3.1 dB,
    halving the nulling resistor 10.4 dB and doubling the Miller capacitor alone 5.1 dB. The
    pair is now 160u/4u at 3 uA each, the tail and the Miller capacitor are doubled and the
-   mirror is 8u/20u, which gives 29.3 to 39.9 dB.
+   mirror is 8u/20u, which gives 24.3 to 29.8 dB with 20 pF, from a voltage and a current
+   injection at the feedback gate.
 
 Gain margin of a loop without a phase reversal
-   At fast_hot the buffer's phase stops near -130 degrees, and the first gain margin code
-   failed for want of a -180 degree point. It now reports the attenuation at the end of the
+   Read from a voltage injection alone, the buffer's phase at fast_hot stopped near -130
+   degrees, and the first gain margin code failed for want of a -180 degree point. It now reports the attenuation at the end of the
    sweep when the sweep reaches two decades above the crossover. An unstable loop (the
    planted Miller fault) now gives a negative gain margin and a negative phase margin, so its
    rows fail on their figures instead of on a post script error.

@@ -353,3 +353,9 @@ not built yet, and say so.
      - Not built yet. The trim search aims at the design's own zero-TC VREF, with rows of
        12 ppm/C (base) and 8 ppm/C (variant).
      - ``trim_search`` rows in both configurations, with the variant
+   * - 32
+     - Restarts were judged against a still-settling VREF, and a voltage injection alone
+       overstated the buffer's gain margin by up to 13.2 dB.
+     - minor
+     - Settled reference, a 100 us low; both injections at the buffer's break.
+     - ``enable_cycle`` and ``buffer_stability`` rows

@@ -2,16 +2,17 @@
 # Loop stability figures
 #
 # The deck writes its AC sweeps into its run folder, which is ngspice's working directory and
-# $SIGNOFF_DIR. The error loop is broken at VBG, between the amplifier output (before) and the
-# divider (after). A series source, + at after, gives the voltage run, and a current source into
-# the node between two 0 V sensing sources gives the current run on the same frequency points:
-#   write loop_v.raw v(before) v(after)
-#   write loop_i.raw i(vsense_amp) i(vsense_loop)
-# vsense_amp carries the current from the amplifier into the node, vsense_loop the current from
-# the node into the divider. Both runs are needed because neither impedance at VBG is negligible.
-# The buffer is broken at the gate of its feedback transistor, where a series source alone is
-# valid:
-#   write buffer.raw v(before) v(after)
+# $SIGNOFF_DIR. Each loop is broken between the node that drives it (before) and the node that
+# it loads (after): the error loop at VBG, between the amplifier output and the divider, and the
+# buffer loop at its feedback gate, between VREF and the gate. A series source, + at after, gives
+# the voltage run, and a current source into the node between two 0 V sensing sources gives the
+# current run on the same frequency points, for the loop named NAME (loop or buffer):
+#   write NAME_v.raw v(before) v(after)
+#   write NAME_i.raw i(vsense_amp) i(vsense_loop)
+# vsense_amp carries the current from the driving side into the node, vsense_loop the current from
+# the node into the loading side. Both runs are needed at both breaks: at VBG neither impedance is
+# negligible near the crossover, and at the feedback gate the pair's gate capacitance is not
+# negligible against VREF's impedance near the -180 degree point.
 
 import sys
 from pathlib import Path
@@ -37,38 +38,37 @@ def read(file_name, *names):
     return frequency, values
 
 
-def double_injection():
-    frequency, (v_before, v_after) = read("loop_v.raw", "v(before)", "v(after)")
-    current_frequency, (i_driver, i_load) = read("loop_i.raw", "i(vsense_amp)", "i(vsense_loop)")
+def double_injection(loop):
+    frequency, (v_before, v_after) = read(f"{loop}_v.raw", "v(before)", "v(after)")
+    current_frequency, (i_driver, i_load) = read(f"{loop}_i.raw", "i(vsense_amp)", "i(vsense_loop)")
     if frequency.shape != current_frequency.shape or not np.allclose(frequency, current_frequency, rtol=1e-9, atol=0):
         raise MeasureError("the voltage and the current run are not on the same frequency points")
     voltage_gain = loop_gain_voltage_injection(v_before, v_after)
     current_gain = loop_gain_current_injection(i_driver, i_load)
     loop_gain = loop_gain_double_injection(voltage_gain, current_gain)
 
-    # Report what the voltage run alone would give, and how the impedances split near the crossover
+    # Report what the voltage run alone would give, and how the impedances split near the
+    # crossover and near the -180 degree point
     try:
-        alone, crossings = loop_figures(frequency, voltage_gain)
+        alone, crossings = stability_figures(frequency, voltage_gain)
         print(f"post_stability: the voltage run alone reads {alone['phase_margin_deg']:.4g} deg at "
-              f"{alone['crossover_hz']:.4g} Hz with {len(crossings)} unity-gain crossings", flush=True)
+              f"{alone['crossover_hz']:.4g} Hz with {len(crossings)} unity-gain crossings, and a gain margin of "
+              f"{alone['gain_margin_db']:.4g} dB at {alone['gain_margin_hz']:.4g} Hz", flush=True)
     except MeasureError as error:
         print(f"post_stability: the voltage run alone gives no figures: {error}", flush=True)
     ratio = break_impedance_ratio(voltage_gain, current_gain)
     crossover = np.argmin(np.abs(np.log(np.abs(loop_gain))))
-    print(f"post_stability: at {frequency[crossover]:.4g} Hz, |Tv| = {abs(voltage_gain[crossover]):.4g}, "
-          f"|Ti| = {abs(current_gain[crossover]):.4g}, |Zd/Zl| = {abs(ratio[crossover]):.4g}", flush=True)
+    reversal = np.argmin(np.abs(np.angle(-loop_gain)))
+    for name, index in (("crossover", crossover), ("-180 degree point", reversal)):
+        print(f"post_stability: near the {name}, at {frequency[index]:.4g} Hz, |Tv| = {abs(voltage_gain[index]):.4g}, "
+              f"|Ti| = {abs(current_gain[index]):.4g}, |Zd/Zl| = {abs(ratio[index]):.4g}", flush=True)
     return frequency, loop_gain
-
-
-def voltage_injection():
-    frequency, (v_before, v_after) = read("buffer.raw", "v(before)", "v(after)")
-    return frequency, loop_gain_voltage_injection(v_before, v_after)
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in LOOPS:
         raise Error(f"name one loop: {' or '.join(LOOPS)}")
-    frequency, loop_gain = double_injection() if sys.argv[1] == "loop" else voltage_injection()
+    frequency, loop_gain = double_injection(sys.argv[1])
 
     # Report the phase margin first, since the gain margin can fail on its own
     figures, crossings = loop_figures(frequency, loop_gain)

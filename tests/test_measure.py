@@ -335,7 +335,7 @@ def test_post_script(tmp_path, script, case, name, expected):
     ("post_temperature.py", "temperature.raw"),
     ("post_noise.py", "noise.raw"),
     ("post_stability.py loop", "loop_v.raw"),
-    ("post_stability.py buffer", "buffer.raw"),
+    ("post_stability.py buffer", "buffer_v.raw"),
 ])
 @pytest.mark.parametrize("case", [None, "garbled.raw", "truncated.raw"])
 def test_post_script_fails(tmp_path, script, name, case):
@@ -398,6 +398,25 @@ def test_double_injection_recovers_the_loop():
     for name in ("crossover_hz", "gain_margin_hz"):
         assert figures[name] == pytest.approx(expected[name], rel=1e-3)
     assert figures["unity_crossings"] == 1
+
+
+def test_double_injection_at_a_gate():
+    # A small driving impedance against a gate still moves the gain margin that a voltage run reads,
+    # because the loop gain near its -180 degree point is as small as the impedance ratio
+    frequency = cases.decades(1, 1e9, 50)
+    loop_gain = cases.three_pole(frequency, **cases.BROKEN_BUFFER)
+    driving, loading = cases.gate_break_impedances(frequency)
+    assert np.abs(driving / loading).max() == pytest.approx(cases.CGATE_F / cases.CLINE_F, rel=1e-3)
+
+    v_before, v_after, i_driver, i_load = cases.break_readings(loop_gain, driving, loading)
+    voltage_gain = loop_gain_voltage_injection(v_before, v_after)
+    combined = loop_gain_double_injection(voltage_gain, loop_gain_current_injection(i_driver, i_load))
+    expected = three_pole_figures(**cases.BROKEN_BUFFER)
+    alone, _ = stability_figures(frequency, voltage_gain)
+    figures, _ = stability_figures(frequency, combined)
+    assert abs(alone["gain_margin_db"] - expected["gain_margin_db"]) > 10
+    assert figures["gain_margin_db"] == pytest.approx(expected["gain_margin_db"], abs=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(expected["phase_margin_deg"], abs=0.01)
 
 
 def test_double_injection_ideal_breaks():
@@ -477,7 +496,8 @@ def test_gain_margin_needs_the_phase_to_reach_minus_180(stop, loop_gain, message
 @pytest.mark.parametrize("script, files, expected", [
     ("post_stability.py loop", {"loop_v_three_pole.raw": "loop_v.raw", "loop_i_three_pole.raw": "loop_i.raw"},
      three_pole_figures(**cases.BROKEN_LOOP)),
-    ("post_stability.py buffer", {"buffer_three_pole.raw": "buffer.raw"}, three_pole_figures(**cases.BROKEN_BUFFER)),
+    ("post_stability.py buffer", {"buffer_v_three_pole.raw": "buffer_v.raw", "buffer_i_three_pole.raw": "buffer_i.raw"},
+     three_pole_figures(**cases.BROKEN_BUFFER)),
 ])
 def test_post_stability(tmp_path, script, files, expected):
     for case, name in files.items():
@@ -502,25 +522,29 @@ def test_post_stability(tmp_path, script, files, expected):
     ("loop_i_three_pole.raw", "loop_i_three_pole.raw"),
     ("loop_v_three_pole.raw", "loop_i_other_points.raw"),
 ])
-def test_post_stability_loop_fails(tmp_path, voltage_case, current_case):
-    for case, name in ((voltage_case, "loop_v.raw"), (current_case, "loop_i.raw")):
+@pytest.mark.parametrize("loop", ["loop", "buffer"])
+def test_post_stability_loop_fails(tmp_path, loop, voltage_case, current_case):
+    for case, name in ((voltage_case, f"{loop}_v.raw"), (current_case, f"{loop}_i.raw")):
         if case:
             shutil.copy(CASES / case, tmp_path / name)
-    code, figures = run_post("post_stability.py loop", tmp_path)
+    code, figures = run_post(f"post_stability.py {loop}", tmp_path)
     assert code != 0
     assert figures == {}
 
 
 def test_post_stability_buffer_fails(tmp_path):
-    shutil.copy(CASES / "buffer_two_pole.raw", tmp_path / "buffer.raw")
+    shutil.copy(CASES / "buffer_two_pole.raw", tmp_path / "buffer_v.raw")
+    shutil.copy(CASES / "buffer_i_three_pole.raw", tmp_path / "buffer_i.raw")
     code, figures = run_post("post_stability.py buffer", tmp_path)
     assert code != 0
     assert figures == {}
 
 
 def test_post_stability_buffer_without_reversal(tmp_path):
-    shutil.copy(CASES / "loop_two_pole.raw", tmp_path / "buffer.raw")
+    shutil.copy(CASES / "buffer_v_two_pole.raw", tmp_path / "buffer_v.raw")
+    shutil.copy(CASES / "buffer_i_two_pole.raw", tmp_path / "buffer_i.raw")
     code, figures = run_post("post_stability.py buffer", tmp_path)
     assert code == 0
     assert figures["gain_margin_hz"] == pytest.approx(1e7)
-    assert figures["gain_margin_db"] > 0
+    end_gain = abs(cases.two_pole(1e7, **cases.LOOP))
+    assert figures["gain_margin_db"] == pytest.approx(-20 * math.log10(end_gain), abs=0.01)

@@ -12,13 +12,15 @@ EMITTER_V = 0.1
 COLLECTOR_V = 1.0
 
 # EN timing of the bench: first fall, window after each rise, low times
-FIRST_FALL_S = 62e-6
-WINDOW_S = 60e-6
-LOW_S = (50e-9, 1e-6, 3e-6, 10e-6)
+FIRST_FALL_S = 302e-6
+WINDOW_S = 100e-6
+LOW_S = (50e-9, 1e-6, 3e-6, 10e-6, 100e-6)
 
-# VREF after each rise: a bump (+A, peak at tau), a dip (-A, decaying with tau), or nothing
-RESTARTS = (("bump", 20e-3, 4e-6), ("dip", 0.6, 6e-6), ("flat", 0.0, 1e-6), ("bump", 5e-3, 3e-6))
-VBG_PEAKS_V = (1.25, 1.31, 1.22, 1.28)
+# VREF after each rise: a bump (+A, peak at tau), a dip (-A, decaying with tau), nothing, or a
+# step (-A from the rise on, kept through every later window)
+RESTARTS = (("bump", 20e-3, 4e-6), ("dip", 0.6, 6e-6), ("flat", 0.0, 1e-6), ("bump", 5e-3, 3e-6),
+            ("dip", 1.0, 8e-6))
+VBG_PEAKS_V = (1.25, 1.31, 1.22, 1.28, 1.24)
 
 
 def rise_times():
@@ -42,13 +44,16 @@ def dip(depth, start, end, tau):
     return f"(-{depth:.9g})*exp(-(time-{start:.9g})/{tau:.9g})*u(time-{start:.9g})*u({end:.9g}-time)"
 
 
-def vref_expression(restarts):
-    terms = [f"{VREF_V}", bump(0.3, 5e-6, 3e-6)]
+def vref_expression(restarts, drift_v_per_s=0.0):
+    """VREF of the start and of each restart, with a ramp of drift_v_per_s that ends at the first fall."""
+    terms = [f"{VREF_V}", bump(0.3, 5e-6, 3e-6), f"{drift_v_per_s:.9g}*(time-{FIRST_FALL_S:.9g})*u({FIRST_FALL_S:.9g}-time)"]
     for (shape, size, tau), (rose_at, end) in zip(restarts, rise_times()):
         if shape == "bump":
             terms.append(bump(size, rose_at, tau))
         elif shape == "dip":
             terms.append(dip(size, rose_at, end, tau))
+        elif shape == "step":
+            terms.append(f"(-{size:.9g})*u(time-{rose_at:.9g})")
     return " + ".join(terms)
 
 
@@ -73,7 +78,8 @@ def control_block():
     return match.group(0)
 
 
-def deck(restarts=RESTARTS, vce_high_v=(0.05, 0.02), collector_low_v=(-0.05, -0.12), with_vbg=True):
+def deck(restarts=RESTARTS, vce_high_v=(0.05, 0.02), collector_low_v=(-0.05, -0.12), with_vbg=True,
+         drift_v_per_s=0.0):
     """The bench's own control block around sources that play the macro's nodes."""
     vbg = f"bvbg vbg 0 v = {vbg_expression()}\n" if with_vbg else ""
     return (
@@ -86,7 +92,7 @@ def deck(restarts=RESTARTS, vce_high_v=(0.05, 0.02), collector_low_v=(-0.05, -0.
         f"be e 0 v = {EMITTER_V}\n"
         "rload vref 0 1meg\n"
         ".ends fake\n\n"
-        f"bvref vref 0 v = {vref_expression(restarts)}\n"
+        f"bvref vref 0 v = {vref_expression(restarts, drift_v_per_s)}\n"
         "xdut vref fake\n\n"
         f"{control_block()}\n"
         ".end\n"

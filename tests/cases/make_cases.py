@@ -26,6 +26,12 @@ DRIVING_POLE_HZ = 9e5
 LOADING_OHM = 30e3
 LOADING_POLE_HZ = 1e5
 
+# Impedances of a follower broken at its feedback gate: an output resistance behind a line load
+# drives the break, a gate capacitance loads it, and Zd / Zl rises to CGATE_F / CLINE_F
+OUTPUT_OHM = 10e3
+CLINE_F = 20e-12
+CGATE_F = 1e-12
+
 
 def two_pole(frequency, gain, pole1, pole2):
     return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
@@ -41,6 +47,13 @@ def three_pole(frequency, gain, poles):
 def break_impedances(frequency):
     driving = DRIVING_OHM / (1 + 1j * frequency / DRIVING_POLE_HZ)
     loading = LOADING_OHM / (1 + 1j * frequency / LOADING_POLE_HZ)
+    return driving, loading
+
+
+def gate_break_impedances(frequency):
+    omega = 2 * np.pi * frequency
+    driving = OUTPUT_OHM / (1 + 1j * omega * OUTPUT_OHM * CLINE_F)
+    loading = 1 / (1j * omega * CGATE_F)
     return driving, loading
 
 
@@ -101,6 +114,22 @@ def write(folder, name, plots, binary):
     return data
 
 
+def current_run(title, frequency, readings):
+    _, _, i_driver, i_load = readings
+    return (f"{title}, current run", "AC Analysis",
+            [("frequency", "frequency", frequency.astype(complex)),
+             ("i(vsense_amp)", "current", i_driver), ("i(vsense_loop)", "current", i_load)])
+
+
+def write_break_runs(folder, loop, shape, title, frequency, readings):
+    """Write the voltage run LOOP_v_SHAPE.raw and the current run LOOP_i_SHAPE.raw of one break."""
+    v_before, v_after, _, _ = readings
+    write(folder, f"{loop}_v_{shape}.raw", [(f"{title}, voltage run", "AC Analysis",
+                                            [("frequency", "frequency", frequency.astype(complex)),
+                                             ("v(before)", "voltage", v_before), ("v(after)", "voltage", v_after)])], True)
+    write(folder, f"{loop}_i_{shape}.raw", [current_run(title, frequency, readings)], True)
+
+
 def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -148,29 +177,20 @@ def main(folder):
 
     # Make a loop broken between comparable impedances, and a buffer broken at a gate
     frequency = decades(1, 1e9, 50)
-    loop_gain = three_pole(frequency, **BROKEN_LOOP)
-    v_before, v_after, i_driver, i_load = break_readings(loop_gain, *break_impedances(frequency))
-    write(folder, "loop_v_three_pole.raw", [("Three-pole loop, voltage run", "AC Analysis",
-                                     [("frequency", "frequency", frequency.astype(complex)),
-                                      ("v(before)", "voltage", v_before), ("v(after)", "voltage", v_after)])], True)
-    write(folder, "loop_i_three_pole.raw", [("Three-pole loop, current run", "AC Analysis",
-                                     [("frequency", "frequency", frequency.astype(complex)),
-                                      ("i(vsense_amp)", "current", i_driver),
-                                      ("i(vsense_loop)", "current", i_load)])], True)
-    loop_gain = three_pole(frequency, **BROKEN_BUFFER)
-    write(folder, "buffer_three_pole.raw", [("Three-pole buffer", "AC Analysis",
-                                     [("frequency", "frequency", frequency.astype(complex)),
-                                      ("v(before)", "voltage", -loop_gain / (1 + loop_gain)),
-                                      ("v(after)", "voltage", 1 / (1 + loop_gain))])], True)
+    readings = break_readings(three_pole(frequency, **BROKEN_LOOP), *break_impedances(frequency))
+    write_break_runs(folder, "loop", "three_pole", "Three-pole loop", frequency, readings)
+    readings = break_readings(three_pole(frequency, **BROKEN_BUFFER), *gate_break_impedances(frequency))
+    write_break_runs(folder, "buffer", "three_pole", "Three-pole buffer", frequency, readings)
+
+    # Make a buffer broken at a gate whose phase never reaches -180 degrees
+    frequency = decades(1, 1e7, 20)
+    readings = break_readings(two_pole(frequency, **LOOP), *gate_break_impedances(frequency))
+    write_break_runs(folder, "buffer", "two_pole", "Two-pole buffer", frequency, readings)
 
     # Make a current run on other frequency points
     frequency = decades(1, 1e9, 40)
-    loop_gain = three_pole(frequency, **BROKEN_LOOP)
-    _, _, i_driver, i_load = break_readings(loop_gain, *break_impedances(frequency))
-    write(folder, "loop_i_other_points.raw", [("Three-pole loop, current run", "AC Analysis",
-                                        [("frequency", "frequency", frequency.astype(complex)),
-                                         ("i(vsense_amp)", "current", i_driver),
-                                         ("i(vsense_loop)", "current", i_load)])], True)
+    readings = break_readings(three_pole(frequency, **BROKEN_LOOP), *break_impedances(frequency))
+    write(folder, "loop_i_other_points.raw", [current_run("Three-pole loop", frequency, readings)], True)
 
     # Break files in the ways a crashed or mismatched run does
     (folder / "truncated.raw").write_bytes(parabola_data[:len(parabola_data) - 100])

@@ -52,9 +52,9 @@ match, and VREF on the RC-extracted core of 1.2008, 1.2061 and 1.1944 V (row cor
 | Settling after a 1 ms ramp (%) | 1 max | 0.0013 / 0.0012 | 0.0023 / 0.0022 | 0.0003 / 0.0003 | startup_slow |
 | Largest npn13G2 Vce, 10 us ramps (V) | 1.2 max | 0.892 / 0.891 | 0.972 / 0.972 | 0.787 / 0.785 | startup |
 | Lowest collector voltage, 10 us ramps (V) | -0.2 min | -0.166 / -0.165 | -0.130 / -0.123 | -0.161 / -0.158 | startup |
-| VREF above final after an EN low of 50 ns to 10 us (mV) | 10 max | 0.00 / 0.00 | 0.34 / 0.37 | 0.03 / 0.03 | enable_cycle |
-| Error 50 us after an EN rise (%) | 1 max | 0.042 / 0.041 | 0.128 / 0.129 | 0.011 / 0.011 | enable_cycle |
-| VBG peak after an EN rise (V) | 1.35 max | 1.246 / 1.253 | 1.270 / 1.275 | 1.257 / 1.262 | enable_cycle |
+| VREF above its settled value after an EN low of 50 ns to 100 us (mV) | 10 max | 0.016 / 0.015 | 0.006 / 0.006 | 0.048 / 0.047 | enable_cycle |
+| Error 50 us after an EN rise, against the settled VREF (%) | 1 max | 0.006 / 0.006 | 0.219 / 0.222 | 0.001 / 0.001 | enable_cycle |
+| VBG peak after an EN rise (V) | 1.35 max | 1.247 / 1.254 | 1.271 / 1.276 | 1.258 / 1.263 | enable_cycle |
 | Supply current (uA) | 100 max | 64.2 / 64.2 | 59.1 / 59.1 | 71.3 / 71.3 | function |
 | IPTAT, pin at 0 and 1.5 V (uA) | 3.5 to 7.0 (4.75 to 5.25 at typical) | 4.98 / 4.99 | 3.97 / 3.98 | 6.39 / 6.40 | function |
 | D1 - PG, nominal (mV) | -50 to 50 | 0.010 / 0.008 | 0.049 / 0.048 | -0.053 / -0.056 | dc |
@@ -62,10 +62,10 @@ match, and VREF on the RC-extracted core of 1.2008, 1.2061 and 1.1944 V (row cor
 | Collector less base, Q1 and Q2 (V) | 0 to 0.25 | 0.156 / 0.156 | 0.187 / 0.187 | 0.112 / 0.111 | dc |
 | Error loop phase margin (deg) | 45 min | 64.3 / 61.1 | 67.9 / 64.4 | 59.9 / 57.1 | loop_stability |
 | Error loop gain margin (dB) | 10 min | 15.5 / 14.3 | 16.1 / 15.1 | 14.1 / 13.0 | loop_stability |
-| Buffer phase margin, 20 pF (deg) | 45 min | 78.7 / 78.7 | 80.3 / 80.3 | 72.3 / 72.3 | buffer_stability |
-| Buffer gain margin, 20 pF (dB) | 10 min | 39.9 / 39.9 | 31.7 / 31.7 | 29.3 / 29.3 | buffer_stability |
-| Buffer phase margin, 40 pF (deg) | 45 min | 64.5 / 64.5 | 69.6 / 69.6 | 56.7 / 56.7 | buffer_stability |
-| Buffer gain margin, 40 pF (dB) | 10 min | 45.6 / 45.6 | 37.4 / 37.4 | 35.3 / 35.3 | buffer_stability |
+| Buffer phase margin, 20 pF (deg) | 45 min | 76.6 / 76.6 | 78.0 / 78.0 | 70.5 / 70.5 | buffer_stability |
+| Buffer gain margin, 20 pF (dB) | 10 min | 26.8 / 26.8 | 24.3 / 24.3 | 29.8 / 29.8 | buffer_stability |
+| Buffer phase margin, 40 pF (deg) | 45 min | 63.5 / 63.5 | 68.5 / 68.5 | 55.8 / 55.8 | buffer_stability |
+| Buffer gain margin, 40 pF (dB) | 10 min | 32.5 / 32.5 | 29.9 / 29.9 | 35.4 / 35.4 | buffer_stability |
 | Trim span, codes 0 to 31 (mV) | 60 min | 107.4 / 107.4 | 89.9 / 89.9 | 129.2 / 129.2 | trim |
 | Trim steps against the mean step | 0.5 to 1.5 | 0.78 to 1.23 / 0.77 to 1.25 | 0.79 to 1.23 / 0.78 to 1.24 | 0.78 to 1.24 / 0.77 to 1.26 | trim |
 | VREF with VDDD absent (V) | 0.05 max | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | no_vddd |
