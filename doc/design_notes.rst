@@ -404,7 +404,7 @@ slow_cold, and a longer low restarts from the same state. A restart that is not 
 the end of its window stops the run, so its rows fail with no figure. The table gives the
 worst of the five restarts from the last CI run (RC-extracted core). The planted fault
 ``tests/faults/hold_pull_unlimited.patch`` pulls X straight to VSS again. It lifts VBG to
-1.455, 1.555 and 1.397 V (typical, slow_cold, fast_hot) while VREF moves by under 1 mV,
+1.457, 1.550 and 1.409 V (typical, slow_cold, fast_hot) while VREF moves by under 1 mV,
 because the filter return hides VBG's overshoot from VREF, so the fault is caught by
 ``enable_vbg_peak`` (at most 1.35 V).
 
@@ -617,9 +617,9 @@ and where a D1 strap crosses the PG track they overlap over about 0.6 um2.
 Testbench run time
 ------------------
 
-The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 12 minutes
-(721 s wall, 3,568 s of user time), of which the ``signoff/valgap.toml`` rows took 488 s and
-its four planted faults 179 s. The table gives the wall time of each bench's runs, summed
+The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 16 minutes
+(983 s wall; its user time was not recorded), of which the ``signoff/valgap.toml`` rows took
+589 s and its four planted faults 328 s. The table gives the wall time of each bench's runs, summed
 over its corners, from the run folders' time stamps.
 
 .. list-table::
@@ -630,39 +630,39 @@ over its corners, from the run folders' time stamps.
      - Time (s)
    * - trim
      - 3
-     - 686
+     - 691
    * - dc (3 corners and 30 samples at typical)
      - 33
-     - 578
+     - 714
    * - startup
      - 3
-     - 386
+     - 555
    * - startup_slow
      - 3
-     - 370
+     - 507
    * - enable_cycle
      - 3
-     - 236
+     - 480
    * - temperature
      - 3
-     - 113
+     - 105
    * - buffer_stability (20 and 40 pF)
      - 6
-     - 67
+     - 181
    * - loop_stability
      - 3
-     - 66
+     - 83
    * - supply_rejection (codes 16 and 31)
      - 6
-     - 50
+     - 65
    * - function
      - 3
-     - 43
+     - 46
    * - noise, no_vddd
      - 4
-     - 20
+     - 27
 
-The ``trim`` bench is the longest single run (about 250 s at slow_cold and fast_hot), because
+The ``trim`` bench is the longest single run (276 s at slow_cold and 226 s at fast_hot), because
 each of its 32 operating points starts from the enabled state's nodesets. Before the benches
 were shortened, a whole run of ``signoff/valgap.toml`` on the RC netlist of the first drawn
 core took 42 minutes.

@@ -83,7 +83,7 @@ code step (4.9 ohm). The model rows come from the `model` bench, which fits the 
 (`valgap/model.py`) to npn13G2 unit runs at each corner and compares it with the whole macro,
 so they exist for the extracted core only. Its noise budget at typical adds up to 39.5 uVrms
 against the macro's 39.6 uVrms. `signoff run signoff/valgap.toml` ends in `SIGNOFF PASS` with
-all four planted faults of that configuration caught, and the whole CI run took 12 minutes on
+all four planted faults of that configuration caught, and the whole CI run took 16 minutes on
 8 cores. The only open item, printed by every run from `signoff/pending`, is the
 curvature-corrected variant, which is not built yet.
 
