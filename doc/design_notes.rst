@@ -393,19 +393,23 @@ The restart now works on VBG itself:
 
 The ``enable_cycle`` bench starts the macro from 0 V, holds EN high for 300 us and takes the
 settled VREF from the 5 us before EN first falls. The run stops if that value still moves by
-more than 0.001% over the 20 us before, and it moves by at most 1 uV, the resolution of that
-measurement, at any corner. EN is then
-low for 50 ns, 1 us, 3 us, 10 us and 100 us, each followed by 100 us with EN high, and every
-restart is judged against the settled VREF. At slow_cold the output filter's time constant is
-near 8 us, so each restart is back within 0.0006% of the settled VREF before the next EN fall,
-and none carries the one before it. In power-down VBG is held low and the filter's capacitor
-discharges through its resistor, so a 100 us low is twelve of those time constants at
-slow_cold, and a longer low restarts from the same state. A restart that is not within 0.1% at
-the end of its window stops the run, so its rows fail with no figure. The table gives the
-worst of the five restarts from the last CI run (RC-extracted core). The planted fault
+more than 0.001% over the 20 us before. EN is then low for 50 ns, 1 us, 3 us, 10 us and
+100 us, each followed by 100 us with EN high, and every restart is judged against the settled
+VREF. A restart that is not within 0.1% at the end of its window stops the run, so its rows
+fail with no figure.
+
+The figures below come from ``enable_cycle`` in the last CI run (RC-extracted core), its
+planted fault included, unless they say otherwise. The settled VREF moves by at most 1 uV, the
+resolution of that measurement, at any corner. At slow_cold the output filter's time constant
+is near 8 us (7.7 to 7.9 us, fitted to VREF's settling after the 100 us low in one ``signoff
+sim`` run of the bench at slow_cold with VREF written out, outside CI), so each restart is back
+within 0.0006% of the settled VREF before the next EN fall, and none carries the one before it.
+In power-down VBG is held low and the filter's capacitor discharges through its resistor, so a
+100 us low is twelve of those time constants at slow_cold, and a longer low restarts from the
+same state. The table gives the worst of the five restarts. The planted fault
 ``tests/faults/hold_pull_unlimited.patch`` pulls X straight to VSS again. It lifts VBG to
-1.457, 1.550 and 1.409 V (typical, slow_cold, fast_hot) while VREF moves by under 1 mV,
-because the filter return hides VBG's overshoot from VREF, so the fault is caught by
+1.457, 1.550 and 1.409 V (typical, slow_cold, fast_hot) while VREF moves by under 1 mV, because
+the filter return hides VBG's overshoot from VREF, so the fault is caught by
 ``enable_vbg_peak`` (at most 1.35 V).
 
 .. list-table::
@@ -443,7 +447,7 @@ because the filter return hides VBG's overshoot from VREF, so the fault is caugh
      - printed
 
 The error 50 us after a rise grows with the low time, because a longer low leaves less charge
-on the filter. At slow_cold it is 0.047, 0.097, 0.126, 0.178 and 0.222% after the lows of
+on the filter. At slow_cold (same run) it is 0.047, 0.097, 0.126, 0.178 and 0.222% after the lows of
 50 ns, 1 us, 3 us, 10 us and 100 us, set by the filter's own time constant at the worst-case
 passives. At typical it is at most 0.006% and at fast_hot 0.001%. On both supply ramps
 (``startup`` and ``startup_slow``, last CI run) VBG now peaks at 1.215 V or less (1.220 V at
