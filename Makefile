@@ -1,5 +1,7 @@
 # Valgap
 
+SHELL := /bin/bash
+
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,12 +20,27 @@ sim: setup layout
 	signoff sim signoff/valgap.toml function --corner typical | tee build/sim.log | grep -E "^function|^row"
 
 # Run the unit tests, then every signoff configuration
+# Each configuration's output is also kept in build/ci, and the lines of the checks that did not
+# pass are printed again at the end, so that the end of a long log names what failed.
 test: setup layout
 	$(PYTHON) -m pytest -v tests
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/ci; status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+		signoff run $$config 2>&1 | tee build/ci/$$name.log; \
+		[ "$${PIPESTATUS[0]}" -eq 0 ] || status=1; \
+	done; \
+	if [ $$status -ne 0 ]; then \
+		awk '/^(FAIL|ERROR) /{shown=1; print FILENAME ": " $$0; next} /^[A-Z\/]+ /{shown=0} \
+			shown && /^        (fail|error|and [0-9]+ more)/{print FILENAME ": " $$0}' build/ci/*.log \
+			> build/ci/missed.txt; \
+		for log in $$(grep -o -E "build/signoff/[^ ;,()]+\.log" build/ci/missed.txt | sort -u | head -n 3); do \
+			echo "make: the end of $$log"; tail -n 12 "$$log" || true; \
+		done; \
+		echo "make: what did not pass, as signoff printed it above"; \
+		cat build/ci/missed.txt; \
+		grep -h "^SIGNOFF" build/ci/*.log; \
+	fi; exit $$status
 
 # Regenerate the control netlist and the probed top levels
 netlists:

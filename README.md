@@ -103,6 +103,11 @@ make sim     # whole macro at typical: prints VREF, IPTAT and the supply current
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
+`make test` keeps each configuration's output in `build/ci/`. When a configuration fails, it
+prints again at its end the checks and items that did not pass, and the last lines of the run
+logs that they name, so that the end of a long log says what failed. The packages of
+`requirements.txt` are pinned to the versions with which the last CI run passed.
+
 Both draw the core first (`make layout`, which writes `build/valgap_core.gds` with
 `scripts/draw_core.py` and runs the project's own LU.b and wide-metal spacing check on it).
 `make netlists` regenerates the control netlist from `rtl/valgap_control.sv` and the probed
