@@ -24,7 +24,7 @@ sim: setup layout
 # pass are printed again at the end, so that the end of a long log names what failed.
 test: setup layout
 	$(PYTHON) -m pytest -v tests
-	@mkdir -p build/ci; status=0; for config in $(CONFIGS); do \
+	@rm -rf build/ci; mkdir -p build/ci; status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
 		signoff run $$config 2>&1 | tee build/ci/$$name.log; \

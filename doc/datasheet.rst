@@ -107,9 +107,10 @@ Characteristics
 ---------------
 
 Every figure is at code 16 unless it says otherwise, from the named bench of ``signoff run
-signoff/valgap.toml`` in the last CI run. "RC-extracted" means that the core was simulated
-from its layout extracted with wire and via resistance and the other blocks from their
-schematics, and "model" that the figure comes from the Python model fitted at that
+signoff/valgap.toml`` in the last CI run whose figures were recorded, ``.ci/run`` on a clean
+clone of commit 530406e (the commits after it change no block, bench or limit).
+"RC-extracted" means that the core was simulated from its layout extracted with wire and via
+resistance and the other blocks from their schematics, and "model" that the figure comes from the Python model fitted at that
 corner. The mismatch and noise rows hold at
 typical only. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, passives
 and npn13G2 worst case) and fast_hot (ff, 3.6 V, 85 C, best case).

@@ -7,8 +7,9 @@ and its fix. The core is simulated from its layout, extracted with wire and via 
 ("RC-extracted"), in every run of ``signoff/valgap.toml``. A figure marked "schematic" comes
 from a run with ``--schematic`` or from a run made before the core was drawn, a figure marked
 "capacitance only" from the drawn core extracted without wire resistance, and a figure from a
-scratch copy of a block says so. "The last CI run" is ``.ci/run`` on a clean clone, whose
-``signoff run signoff/valgap.toml`` gave the figures named after its benches.
+scratch copy of a block says so. "The last CI run" is ``.ci/run`` on a clean clone of commit
+530406e, the last whose figures were recorded; its ``signoff run signoff/valgap.toml`` gave the figures named after its benches.
+The commits after it change no block, bench or limit.
 
 Revised core
 ------------
@@ -623,7 +624,9 @@ Testbench run time
 
 The last CI run (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 16 minutes
 (983 s wall; its user time was not recorded), of which the ``signoff/valgap.toml`` rows took
-589 s and its four planted faults 328 s. The table gives the wall time of each bench's runs, summed
+589 s and its four planted faults 328 s. A later clean-clone run, of commit 871c9d2 with the
+same blocks and benches, took 809 s (rows 471 s, faults 282 s); its bench times and figures
+were not kept. The table gives the wall time of each bench's runs, summed
 over its corners, from the run folders' time stamps.
 
 .. list-table::

@@ -32,8 +32,9 @@ is drawn by a script and signed off on its layout extracted with wire and via re
 ## Results
 
 The figures come from `signoff run signoff/valgap.toml` at trim code 16 in the last CI run
-(`.ci/run` on a clean clone), where the core is simulated from its layout extracted with wire
-and via resistance ("RC"), and from `signoff sim` of the same benches with `--schematic`
+whose figures were recorded (`.ci/run` on a clean clone of commit 530406e; the commits after
+it change no block, bench or limit), where the core is simulated from its layout extracted
+with wire and via resistance ("RC"), and from `signoff sim` of the same benches with `--schematic`
 ("sch", kit models, junction areas on every MOS, estimated wire loads on the blocks that are not
 drawn). The other blocks are schematics in both. The mismatch and noise rows hold at typical
 only. The drawn core passes `signoff run signoff/valgap_core.toml`: no DRC error, an LVS
@@ -83,9 +84,9 @@ code step (4.9 ohm). The model rows come from the `model` bench, which fits the 
 (`valgap/model.py`) to npn13G2 unit runs at each corner and compares it with the whole macro,
 so they exist for the extracted core only. Its noise budget at typical adds up to 39.5 uVrms
 against the macro's 39.6 uVrms. `signoff run signoff/valgap.toml` ends in `SIGNOFF PASS` with
-all four planted faults of that configuration caught, and the whole CI run took 16 minutes on
-8 cores. The only open item, printed by every run from `signoff/pending`, is the
-curvature-corrected variant, which is not built yet.
+all four planted faults of that configuration caught, and that CI run took 16 minutes on
+8 cores (a later one, of commit 871c9d2, 13.5 minutes). The only open item, printed by every
+run from `signoff/pending`, is the curvature-corrected variant, which is not built yet.
 
 ## Getting started
 
