@@ -14,10 +14,18 @@ vddd vddd 0 pwl(0 0 1u 0 1001u {vddd})
 ven en_drive 0 pwl(0 0 1u 0 1001u {vddd} 1091u {vddd} 1091.001u 0 1151u 0 1151.001u {vddd})
 vlift lift 0 0
 
-* Tighten the tolerances
-* With the defaults ngspice stopped at fast_hot with a time step too small 2 us after PD
-* released at VDDA near 1.32 V, where the mirror has no headroom and D1 falls through C1.
-.options abstol=1e-11 vntol=1e-5 trtol=1
+* Solver tolerances
+* trtol 1 (default 7) tightens the truncation-error control. With the defaults ngspice stopped
+* at fast_hot with a time step too small 2 us after PD released at VDDA near 1.32 V, where the
+* mirror has no headroom and D1 falls through C1. abstol 1e-11 and vntol 1e-5 are ten times
+* looser than ngspice's defaults, and were set in the same change.
+* reltol 1e-5 (signoff's header sets 1e-4) tightens the Newton and truncation-error tolerances.
+* On the extracted core, whose npn13G2 units keep the kit's self-heating, the core starts at VDDA
+* near 1.7 V and VDDD near 0.63 V, and there a Newton iterate drove a unit's temperature node
+* to NaN and the run stopped with a time step too small: in 2 of 65 runs to 600 us at typical
+* (VDDA 3.0 to 3.6 V, 0 to 70 C), and in 16 of the 65 with trtol 7. With reltol 1e-5 none of
+* the 65 stopped, and 1 of the 65 with trtol 7.
+.options abstol=1e-11 vntol=1e-5 trtol=1 reltol=1e-5
 
 * Solve with KLU
 * On the extracted core it runs several times faster than the default solver, with the same

@@ -846,10 +846,33 @@ Solver stop on the 1 ms ramp
    source had edges of zero duration, and the deck now gives it 1 ns edges like ``startup``.
    At 1.32 V the mirror has no headroom, and D1 falls through C1 as the core tries to start.
    The fast_hot stop came back on the extracted core with ``selft=0`` restored by hand and
-   with a smaller maximum step. Tighter absolute tolerances (abstol 1e-11, vntol 1e-5) cleared
-   it on the extracted core but not on the schematic, and a tighter truncation-error control
-   (trtol 1) cleared both, so the deck sets all three. Looser tolerances (reltol 1e-3) also
-   passed on the extracted core, and were not taken.
+   with a smaller maximum step. Absolute tolerances ten times looser than ngspice's defaults
+   (abstol 1e-11, vntol 1e-5) cleared it on the extracted core but not on the schematic, and a
+   tighter truncation-error control (trtol 1) cleared both, so the deck sets all three. A
+   looser relative tolerance (reltol 1e-3) also passed on the extracted core, and was not taken.
+
+NaN in the npn13G2 self-heating on the 1 ms ramp
+   In the CI run of commit f2ce051, ``startup_slow`` stopped at typical on the RC-extracted core
+   with a time step too small at 530.4 us, in a Q1 unit. Here it ran through, but the same deck
+   with VDDA at 3.4 V stopped the same way at 535.0 us. At that time VDDA is near 1.8 V, VDDD
+   near 0.64 V, PD has just fallen and the core is starting. The extracted units keep the
+   kit's self-heating, and ngspice's limiter of a unit's temperature replaces a NaN by zero
+   only once in a run, which every deck spends at its operating point. A copy of ngspice
+   patched to test every call (used for this diagnosis only) counted 1,144 NaN temperatures
+   at the operating point, none up to 534.9 us and 162,720 in the failing step, so a Newton
+   iterate of the starting core drives a unit's temperature to NaN and no time step recovers.
+   Copies of the deck were run in plain ngspice to 600 us at typical, over VDDA 3.0 to 3.6 V
+   in 25 steps and over 0 to 70 C at five VDDA values (65 runs), with trtol 7 as a stress
+   that makes the stop more frequent. As set then, 2 of the 65 stopped; with trtol 7, 16.
+   With trtol 7: ``selft=0`` added to the 196 extracted units (a scratch copy) left 1 stop, at
+   a VSS node; KLU off, a 50 ns maximum step and a 1 TOhm shunt at every node left stops in 4
+   of 20, 5 of 27 and 9 of 43 runs (those families were stopped before all 65 had run). Of
+   the 16 stopping cases, gmin 1e-10 left 10, trapezoidal integration 3, and first-order
+   integration (maxord 1) none, at twice the run time. reltol 1e-5 left 1 of the 65 with
+   trtol 7 and none of the 65 with trtol 1, nor any of 8 runs at slow_cold and fast_hot (VDDA
+   3.0 to 3.6 V, where the deck as set then did not stop either), so the deck now sets reltol
+   1e-5. The other start-up benches were not run over such a family; they raise VDDD in 1 or
+   10 us, so their core starts with VDDD near its full value.
 
 Solver stop in a mismatch sample
    One of the 30 ``dc`` samples at fast_hot on the schematic stopped with a time step too
