@@ -9,7 +9,9 @@ from a run with ``--schematic`` or from a run made before the core was drawn, a 
 "capacitance only" from the drawn core extracted without wire resistance, and a figure from a
 scratch copy of a block says so. "The last CI run" is ``.ci/run`` on a clean clone of commit
 530406e, the last whose figures were recorded; its ``signoff run signoff/valgap.toml`` gave the figures named after its benches.
-The commits after it change no block, bench or limit.
+The commits after it change no block or limit. The one bench change, reltol 1e-5 in
+``startup_slow`` (commit 5c64b1d), was rerun with ``signoff sim`` at the three corners,
+RC-extracted and schematic, and gave that bench's documented figures unchanged.
 
 Revised core
 ------------
@@ -873,6 +875,10 @@ NaN in the npn13G2 self-heating on the 1 ms ramp
    3.0 to 3.6 V, where the deck as set then did not stop either), so the deck now sets reltol
    1e-5. The other start-up benches were not run over such a family; they raise VDDD in 1 or
    10 us, so their core starts with VDDD near its full value.
+   In the waveforms of these runs (typical, VDDA 3.3 and 3.4 V), PD fell when VDDD reached
+   0.63 V, rose again, up to 0.47 V, for about 0.1 us as the core started, and fell for good; VBG
+   rose to 0.37 V, fell back to 0.17 V and then rose to its value. The rows hold, and the cause
+   of the PD glitch (the level shifter's input is VDDD's logic at 0.63 V) was not traced.
 
 Solver stop in a mismatch sample
    One of the 30 ``dc`` samples at fast_hot on the schematic stopped with a time step too

@@ -359,3 +359,9 @@ not built yet, and say so.
      - minor
      - Settled reference, a 100 us low; both injections at the buffer's break.
      - ``enable_cycle`` and ``buffer_stability`` rows
+   * - 33
+     - On the 1 ms ramp the RC-extracted core's self-heating went to NaN as the core started,
+       and 2 of 65 runs at typical stopped. PD also rose once, up to 0.47 V, as the core started.
+     - moderate
+     - reltol 1e-5 in ``startup_slow``: none of the 65 stopped. The PD glitch is not traced.
+     - ``startup_slow`` rows in CI; the 65-run family is not in CI

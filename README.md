@@ -33,7 +33,9 @@ is drawn by a script and signed off on its layout extracted with wire and via re
 
 The figures come from `signoff run signoff/valgap.toml` at trim code 16 in the last CI run
 whose figures were recorded (`.ci/run` on a clean clone of commit 530406e; the commits after
-it change no block, bench or limit), where the core is simulated from its layout extracted
+it change no block or limit, and the one bench change, a tighter relative tolerance in
+`startup_slow` (commit 5c64b1d), gave that bench's figures unchanged to the digits below when
+rerun at the three corners), where the core is simulated from its layout extracted
 with wire and via resistance ("RC"), and from `signoff sim` of the same benches with `--schematic`
 ("sch", kit models, junction areas on every MOS, estimated wire loads on the blocks that are not
 drawn). The other blocks are schematics in both. The mismatch and noise rows hold at typical
