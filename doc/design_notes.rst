@@ -859,13 +859,15 @@ NaN in the npn13G2 self-heating on the 1 ms ramp
    with VDDA at 3.4 V stopped the same way at 535.0 us. At that time VDDA is near 1.8 V, VDDD
    near 0.64 V, PD has just fallen and the core is starting. The extracted units keep the
    kit's self-heating, and ngspice's limiter of a unit's temperature replaces a NaN by zero
-   only once in a run, which every deck spends at its operating point. A copy of ngspice
-   patched to test every call (used for this diagnosis only) counted 1,144 NaN temperatures
-   at the operating point, none up to 534.9 us and 162,720 in the failing step, so a Newton
-   iterate of the starting core drives a unit's temperature to NaN and no time step recovers.
-   Copies of the deck were run in plain ngspice to 600 us at typical, over VDDA 3.0 to 3.6 V
-   in 25 steps and over 0 to 70 C at five VDDA values (65 runs), with trtol 7 as a stress
-   that makes the stop more frequent. As set then, 2 of the 65 stopped; with trtol 7, 16.
+   only once in a run, and the deck spends that once at its operating point, where ngspice
+   prints its NaN notice. A copy of ngspice patched to test every call (used for this
+   diagnosis only) counted 1,144 NaN temperatures at the operating point, none up to 534.9 us
+   and 162,720 in the failing step, so a Newton iterate of the starting core drives a unit's
+   temperature to NaN and no time step recovers.
+   Copies of the deck were run in plain ngspice to 600 us at typical: VDDA at 25 values from
+   3.0 to 3.6 V, and eight temperatures from 0 to 70 C at five VDDA values (65 runs), also
+   with trtol 7 as a stress that makes the stop more frequent. As set then, 2 of the 65
+   stopped; with trtol 7, 16.
    With trtol 7: ``selft=0`` added to the 196 extracted units (a scratch copy) left 1 stop, at
    a VSS node; KLU off, a 50 ns maximum step and a 1 TOhm shunt at every node left stops in 4
    of 20, 5 of 27 and 9 of 43 runs (those families were stopped before all 65 had run). Of
@@ -873,12 +875,16 @@ NaN in the npn13G2 self-heating on the 1 ms ramp
    integration (maxord 1) none, at twice the run time. reltol 1e-5 left 1 of the 65 with
    trtol 7 and none of the 65 with trtol 1, nor any of 8 runs at slow_cold and fast_hot (VDDA
    3.0 to 3.6 V, where the deck as set then did not stop either), so the deck now sets reltol
-   1e-5. The other start-up benches were not run over such a family; they raise VDDD in 1 or
-   10 us, so their core starts with VDDD near its full value.
-   In the waveforms of these runs (typical, VDDA 3.3 and 3.4 V), PD fell when VDDD reached
-   0.63 V, rose again, up to 0.47 V, for about 0.1 us as the core started, and fell for good; VBG
-   rose to 0.37 V, fell back to 0.17 V and then rose to its value. The rows hold, and the cause
-   of the PD glitch (the level shifter's input is VDDD's logic at 0.63 V) was not traced.
+   1e-5. The deck as committed, run whole (to 2261 us) at typical with VDDA at 13 values from
+   3.0 to 3.6 V and at 0, 50 and 70 C with VDDA 3.0, 3.3 and 3.6 V (22 runs), did not stop.
+   The other start-up benches raise VDDD in 1 or 10 us, so their core starts with VDDD near
+   its full value. Copies of ``startup``, ``enable_cycle``, ``function`` and ``no_vddd`` at
+   typical, as committed and run whole over the same 22 cases, did not stop either.
+   In the waveforms of ``startup_slow`` at typical with VDDA 3.3 and 3.4 V, PD fell when VDDD
+   reached 0.63 V, rose again, up to 0.47 V, for about 0.1 us as the core started, and fell
+   for good; VBG rose to 0.37 V, fell back to 0.17 V and then rose to its value. The rows
+   hold, and the cause of the PD glitch (the level shifter's input is VDDD's logic at
+   0.63 V) was not traced.
 
 Solver stop in a mismatch sample
    One of the 30 ``dc`` samples at fast_hot on the schematic stopped with a time step too
