@@ -110,7 +110,9 @@ Every figure is at code 16 unless it says otherwise, from the named bench of ``s
 signoff/valgap.toml`` in the last CI run whose figures were recorded, ``.ci/run`` on a clean
 clone of commit 530406e. The commits after it change no block or limit; the one bench change,
 a tighter relative tolerance in ``startup_slow`` (commit 5c64b1d), gave that bench's figures
-unchanged to the digits below when rerun at the three corners.
+unchanged to the digits below when rerun at the three corners. The last CI run, of commit
+8cf761b, gave the same figure for every entry of the table that is a row of that
+configuration.
 "RC-extracted" means that the core was simulated from its layout extracted with wire and via
 resistance and the other blocks from their schematics, and "model" that the figure comes from the Python model fitted at that
 corner. The mismatch and noise rows hold at

@@ -35,7 +35,8 @@ The figures come from `signoff run signoff/valgap.toml` at trim code 16 in the l
 whose figures were recorded (`.ci/run` on a clean clone of commit 530406e; the commits after
 it change no block or limit, and the one bench change, a tighter relative tolerance in
 `startup_slow` (commit 5c64b1d), gave that bench's figures unchanged to the digits below when
-rerun at the three corners), where the core is simulated from its layout extracted
+rerun at the three corners; the last CI run, of commit 8cf761b, gave the same RC figure for
+every row of the table that is a row of that configuration), where the core is simulated from its layout extracted
 with wire and via resistance ("RC"), and from `signoff sim` of the same benches with `--schematic`
 ("sch", kit models, junction areas on every MOS, estimated wire loads on the blocks that are not
 drawn). The other blocks are schematics in both. The mismatch and noise rows hold at typical
@@ -87,7 +88,7 @@ code step (4.9 ohm). The model rows come from the `model` bench, which fits the 
 so they exist for the extracted core only. Its noise budget at typical adds up to 39.5 uVrms
 against the macro's 39.6 uVrms. `signoff run signoff/valgap.toml` ends in `SIGNOFF PASS` with
 all four planted faults of that configuration caught, and that CI run took 16 minutes on
-8 cores (a later one, of commit 871c9d2, 13.5 minutes). The only open item, printed by every
+8 cores (later ones: commit 871c9d2, 13.5 minutes; commit 8cf761b, 15.8 minutes). The only open item, printed by every
 run from `signoff/pending`, is the curvature-corrected variant, which is not built yet.
 
 ## Getting started
